@@ -14,7 +14,18 @@ all: power-up
 
 include Makefile.logic
 
-build: build/cal_cosim.so
+build: build/cal_cosim.so layouts
+
+# Drawn blocks: one Magic script a cell (layout/CELL.tcl, run from build/gds, writes CELL.gds)
+LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+.PHONY: layouts
+layouts: $(LAYOUTS)
+build/gds/%.gds: layout/%.tcl
+	mkdir -p build/gds
+	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl \
+	  < /dev/null > $*.log 2>&1 || { cat $*.log; exit 1; }
+	@test -f $@ || { cat build/gds/$*.log; echo "layout/$*.tcl wrote no $@"; exit 1; }
 
 # The main job: the whole macro powering up and calibrating at tt, logic acting.
 power-up: build
