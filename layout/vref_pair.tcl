@@ -32,7 +32,8 @@ set pitch_y      13.5
 set tap_gap      0.5
 set stripe       0.46
 
-# One unit a character, top row first: 1 = P1 (A), 2 = P2 (C), d = dummy (C)
+# One unit a character, top row first: 1 = P1 (A), 2 = P2 (C), d = dummy.
+# Dummies have gate, source and drain tied to C and sit in C's well.
 set pattern {
     ddddddd
     d2222dd
@@ -64,7 +65,9 @@ foreach kind {1 2} count {2 16} {
     }
 }
 
-# Unit from the kit's generator, metal1 on its well ring
+# Unit from the kit's generator, metal1 on its well ring.
+# The top and bottom ring contacts stop at 90 % because full rows come within mcon spacing of
+# the side rows at the corners.
 load vref_pair_unit -silent
 box values 0 0 0 0
 sky130::sky130_fd_pr__pfet_01v8_draw [dict merge [sky130::sky130_fd_pr__pfet_01v8_defaults] \
