@@ -13,4 +13,4 @@ term that the bench can see: the kit's models have no well-proximity parameters.
 
 Fix: none in the layout, which keeps the sizes of the schematic. A margin needs more gate area in
 P1 and P2 together, for example P1 = 3 and P2 = 24 units (about 0.40 mV by the same constant,
-about 1.4 times the array's area), or larger units where dVSG(T) still allows it.
+half as much gate area again), or larger units where dVSG(T) still allows it.
