@@ -3,7 +3,7 @@ Drovane OTA input pair: input offset at 41 nA a side
 * ota_inpair_match.sp: input offset of the OTA input pair
 * ---------------------------------------------------------------------------------------------
 * The tail is an 82 nA sink in place of the OTA's tail device, so the pair's sources find their
-* own level (about 0.42 V at tt). The offset is the in+ minus in- voltage at equal drain currents.
+* own level (about 0.43 V at tt). The offset is the in+ minus in- voltage at equal drain currents.
 
 .param vcm     = 1.0
 .param vdrain  = 1.2
