@@ -14,5 +14,6 @@ draw. The figure is the same at ss_cold and ff_hot within 0.001 mV.
 
 Fix: none made, because the pair's size is set by the OTA (trim step, input capacitance, common
 mode range). A schematic run at W/L = 8/7 um gives 0.655 mV with 300 samples, 0.825 mV with the 30
-samples of the sign-off seed. A pair of about 60 um2 a device would hold the row with 30 samples
-at most draws.
+samples of the sign-off seed. Scaled by area, about 60 um2 a device (sigma near 0.66 mV) would
+keep the 30-sample figure under 0.8 mV in about 19 draws of 20. That size is an estimate and was
+not run.
