@@ -6,7 +6,8 @@ with the schematic and 10.3 s with Magic's extraction, whose VREF was 0.18 mV hi
 against 0.58801 V), at tt, 2026-12-22.
 
 Cause: the extraction carries every drawn unit, 153 res_xhigh_po units and 2 dummies, each a
-behavioural body evaluated at every iteration (note "153 separate res_xhigh_po units made every bench 13 times slower").
+behavioural body evaluated at every iteration (note "153 separate res_xhigh_po units made every
+bench 13 times slower").
 
 Fix: `scripts/merge_series_resistors.py` turns the extraction into one device a string of the
 summed length, drops the shorted dummies, and splits each capacitor on a node inside a string
