@@ -1,22 +1,12 @@
-* comparator: Drovane's calibration comparator. AC-coupled StrongARM latch with an SR latch.
-*
-* Ports
-*   in    OTA output (0.3 V to vdd - 0.3 V; at rest equal to vg)
-*   ref   vg, held during COMPARE: the quiet side of the matched coupling capacitor
-*   crst  1 = REFRESH: latch inputs inp, inn reset to the internal common mode cm
-*   clk   strobe: 1 = evaluate, 0 = precharge (gated by en inside)
-*   en    1 only during calibration: cm generator on, strobe passed
-*   q     1 when V(in) - V(ref) rose since crst fell; held between strobes; 0 while en = 0
-*   vdd, vss
-*
-* Load on in and on ref: one coupling capacitor each, 7.5 x 7.5 um cap_mim_m3_1: 117 fF at
-* typical, 134 fF with the cap high card, 102 fF with cap low (the kit's area capacitance 2.0,
-* 2.23, 1.78 fF/um2 and edge bias 0.15, 0.245, 0.055 um, read from the kit's cards), met3
-* bottom plate on in / ref. The kit model has no plate parasitic; met3 to substrate adds a few
-* fF on in / ref, not on the floating side. No other device touches in or ref.
-*
-* With en = 0 every path from vdd to vss has a device off: the cm stack's pfet switch is off,
-* the StrongARM tail is off (clki = 0) and the logic is static; q = 0 (forced through enb).
+* ----------------------------------------------------------------------------------------------
+* comparator.spice  Drovane calibration comparator, AC-coupled StrongARM
+* ----------------------------------------------------------------------------------------------
+* in is the OTA output and ref the held vg, each through its own coupling capacitor; crst resets
+* the floating inputs to the comparator's own common mode. q = 1 when V(in) - V(ref) rose since
+* crst fell; it is held between strobes and forced to 0 while en = 0. With en = 0 every path from
+* vdd to vss has a device off.
+* Coupling capacitors, 7.5 x 7.5 um cap_mim_m3_1: 117 fF at typical, 134 fF with the cap high
+* card and 102 fF with cap low; met3, the bottom plate, faces in and ref.
 
 .subckt comparator in ref crst clk en q vdd vss
 
@@ -117,18 +107,42 @@ XBO_P so om vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 XBP_N ro op vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XBP_P ro op vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* ---- SR latch of NOR gates: so = 1 (om fell, inp above inn) sets q; ro = 1 resets it ----
-* q  = NOR3(ro, qb, enb): en = 0 forces q = 0
-* qb = NOR2(so, q)
-XQ_P1 qp1 ro vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* ---- gate of the SR latch's inputs ----
+* At the end of a strobe with a large input, om rising through the precharge turned on XM4 while
+* x2 was still low, op dipped, ro pulsed and reset q: at ff_hot the kept bits read 0 a clock later
+* (decision block bench). clkr follows clk through fast gates only, so it closes the latch's inputs
+* before the slow clki starts the precharge, and opens them before the latch evaluates.
+XGR_P clkr clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XGR_N clkr clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* sg = so AND clkr, rg = ro AND clkr
+XSG_P1 sgb so   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XSG_P2 sgb clkr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XSG_N1 sgb so   sgn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XSG_N2 sgn clkr vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XSG_IP sg  sgb  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XSG_IN sg  sgb  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRG_P1 rgb ro   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XRG_P2 rgb clkr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XRG_N1 rgb ro   rgn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XRG_N2 rgn clkr vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XRG_IP rg  rgb  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XRG_IN rg  rgb  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ---- SR latch of NOR gates: sg = 1 (om fell, inp above inn) sets q; rg = 1 resets it ----
+* q  = NOR3(rg, qb, enb): en = 0 forces q = 0
+* qb = NOR2(sg, q)
+XQ_P1 qp1 rg vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XQ_P2 qp2 qb qp1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XQ_P3 q enb qp2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XQ_N1 q ro vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XQ_N1 q rg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XQ_N2 q qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XQ_N3 q enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XB_P1 bp1 so vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XB_P1 bp1 sg vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XB_P2 qb q bp1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XB_N1 qb so vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XB_N1 qb sg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XB_N2 qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* wire loads, estimated: the floating inputs, matched
+Cw_inp inp vss 3f
+Cw_inn inn vss 3f
 .ends comparator

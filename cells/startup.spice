@@ -1,82 +1,80 @@
-* startup: Drovane's self-biased start-up (leaf cell)
-* Releases on conduction of the core pair itself, not on the total branch current (second plan
-* review, case 1): a weak-inversion NMOS pair MD1/MD2 compares V(B) with V(C), whose difference
-* is the drop I_P x R1 across R1 and so exists only while P2 conducts. With the core off, or in a
-* false state where the resistors carry the whole current and P1 and P2 are off, V(B) - V(C) is
-* near zero, MD1 takes half the tail, the pull-ups win, st stays high and MN_st pulls vg down.
-* Thresholds are ratios of copies of the core current, so they hold over corners:
-*   release when I(MD1) > (3 + 1) / 5 of the tail: V(B) - V(C) > n UT ln 4, about 50 mV;
-*   re-arm   when I(MD1) < 3 / 5 of the tail (rdy cuts the fourth pull-up unit): about 15 mV.
-* In normal operation V(B) - V(C) = dVSG is 110 to 135 mV, so MD1 takes nearly all of the tail.
-* Current after release: diode leg 1 unit + tail 5 units, about 6 x 8 nA = 48 nA by the units'
-* W/L (an estimate, not measured apart; the architecture's budget is 30 nA; smaller units need
-* longer stacks).
-* Power-up: st is coupled to vdd by Cst, and a pull-up gated by node A (MUA, on while the core is
-* dead) holds it high, so MN_st turns on as soon as vdd passes its threshold, and the kick (MK)
-* holds the OTA's second stage off meanwhile. After release MN_st's gate sits at vss: a
-* 0.42/2 um device leaks pA onto the held vg (design review DR7; not measured apart).
+* ----------------------------------------------------------------------------------------------
+* startup.spice  Drovane self-biased start-up
+* ----------------------------------------------------------------------------------------------
+* Releases on conduction of the core pair itself: a weak-inversion NMOS pair MD1/MD2 compares
+* V(B) with V(C), whose difference is the drop across R1 and so exists only while P2 conducts.
+* With the core off, or in the false state where the resistors carry the whole current, MD1 takes
+* half the tail, the pull-ups win, st stays high and MN_st pulls vg down. The thresholds are
+* ratios of copies of the core current, so they hold over corners:
+*   release  I(MD1) > 4/5 of the tail, V(B) - V(C) > n UT ln 4, about 50 mV
+*   re-arm   I(MD1) < 3/5 of the tail (rdy cuts the fourth pull-up), about 15 mV
+* In operation V(B) - V(C) = dVSG is 110 to 135 mV. After release it draws about 48 nA (six
+* units of some 8 nA, an estimate by W/L). At power-up Cst and the dead-core pull-up hold st
+* high, and the kick holds the OTA's second stage off while MN_st pulls vg.
 .subckt startup vg a b c st rdy kick vdd vss
 * PMOS current units: W/L = 0.5 / 80 um (four 20 um devices in series: the kit's models stop at
 * L = 20.2 um), gate at vg, about 8 nA at the nominal vg, some 1/35 of the branch current.
-XMU1a mu1_1 vg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20
-XMU1b mu1_2 vg mu1_1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20
-XMU1c mu1_3 vg mu1_2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20
-XMU1d nd vg mu1_3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20
+XMU1a mu1_1 vg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMU1b mu1_2 vg mu1_1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMU1c mu1_3 vg mu1_2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMU1d nd vg mu1_3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * NMOS diode and tail (5 units): 0.5 / 20 um each, weak inversion at about 8 nA (W = 0.42 um at
 * L = 20 um stops ngspice at ss: a BSIM parameter check fails; docs/notes/kit-w042-l20-ss.md)
-XMNd  nd   nd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20
-XMNt1 tail nd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20
-XMNt2 tail nd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20
-XMNt3 tail nd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20
-XMNt4 tail nd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20
-XMNt5 tail nd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20
+XMNd  nd   nd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMNt1 tail nd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMNt2 tail nd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMNt3 tail nd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMNt4 tail nd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMNt5 tail nd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * Sense pair: 4/4 um, weak inversion at 40 nA; gates at B and C draw no current
-XMD1  st   b tail vss sky130_fd_pr__nfet_01v8 w=4 l=4
-XMD2  vdd  c tail vss sky130_fd_pr__nfet_01v8 w=4 l=4
+XMD1  st   b tail vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMD2  vdd  c tail vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Pull-ups on st: three units always, a fourth one cut by rdy (hysteresis)
-XMU2a mu2_1 vg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20
-XMU2b mu2_2 vg mu2_1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20
-XMU2c mu2_3 vg mu2_2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20
-XMU2d st vg mu2_3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20
-XMU3a mu3_1 vg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20
-XMU3b mu3_2 vg mu3_1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20
-XMU3c mu3_3 vg mu3_2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20
-XMU3d st vg mu3_3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20
-XMU4a mu4_1 vg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20
-XMU4b mu4_2 vg mu4_1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20
-XMU4c mu4_3 vg mu4_2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20
-XMU4d st vg mu4_3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20
-XMU5a mu5_1 vg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20
-XMU5b mu5_2 vg mu5_1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20
-XMU5c mu5_3 vg mu5_2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20
-XMU5d u5b vg mu5_3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20
-XMH   st  rdy u5b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1
+XMU2a mu2_1 vg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMU2b mu2_2 vg mu2_1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMU2c mu2_3 vg mu2_2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMU2d st vg mu2_3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMU3a mu3_1 vg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMU3b mu3_2 vg mu3_1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMU3c mu3_3 vg mu3_2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMU3d st vg mu3_3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMU4a mu4_1 vg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMU4b mu4_2 vg mu4_1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMU4c mu4_3 vg mu4_2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMU4d st vg mu4_3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMU5a mu5_1 vg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMU5b mu5_2 vg mu5_1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMU5c mu5_3 vg mu5_2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMU5d u5b vg mu5_3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMH   st  rdy u5b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * Dead-core pull-up: 0.5/160 um (eight 20 um devices in series), gate at A. All the other
 * currents here are copies of the core current and vanish with it, so without this a core that
 * collapsed with st low would stay dead (docs/notes/startup-dead-lock.md). Half of what a
 * four-device stack measured: with the core dead (A = 0) about 40 to 120 nA over the corners, with
 * A at 0.53 V (the false state) 2 to 35 nA, at the operating point (A = VSG of P1) about 1 pA at
 * ss_cold, 0.1 nA at tt and 5 nA at ff_hot, under the detector's 40 nA tail.
-XMUA1 ua_1 a vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20
-XMUA2 ua_2 a ua_1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20
-XMUA3 ua_3 a ua_2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20
-XMUA4 ua_4 a ua_3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20
-XMUA5 ua_5 a ua_4 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20
-XMUA6 ua_6 a ua_5 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20
-XMUA7 ua_7 a ua_6 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20
-XMUA8 st a ua_7 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20
+XMUA1 ua_1 a vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMUA2 ua_2 a ua_1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMUA3 ua_3 a ua_2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMUA4 ua_4 a ua_3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMUA5 ua_5 a ua_4 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMUA6 ua_6 a ua_5 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMUA7 ua_7 a ua_6 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMUA8 st a ua_7 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * Power-up coupling of st to vdd: 10 x 10 um MIM, 0.2 pF, against a few fF to vss
 XCst  st  vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * The pull on vg: 0.42/2 um, some 10 uA at full gate drive, enough for mirror gates alone, since
 * the kick below holds the OTA's second stage off meanwhile
-XMNst vg   st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2
+XMNst vg   st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * The kick: while rdy is low, pull the OTA's first-stage output (kick = nO) to vdd, which turns
 * its PMOS second stage off, so that the OTA's output does not hold vg up against MN_st. Without
 * it the power-up OTA state (nO low, second stage on) fought MN_st through the cls switch for
 * 100 us with 50 to 190 uA from the supply (docs/notes/startup-fights-ota.md). Off (rdy high): a
 * pA-level leak into nO, against nA of first-stage current.
-XMK   kick rdy vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1
+XMK   kick rdy vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * rdy = not st: a slow inverter (L = 1 um) that sits at a rail once st has settled
-XMIp  rdy  st vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1
-XMIn  rdy  st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1
+XMIp  rdy  st vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMIn  rdy  st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* wire load, estimated: C joins the drawn resistors and pair to the sense pair
+Cw_c c vss 10f
 .ends startup

@@ -1,20 +1,40 @@
-* vref_mirror: Drovane's core current sources, gates at vg (leaf cell)
-* MP1, MP2 and MP3 copy one branch current (0.283 uA at tt, 27 C) into A, B and vref. Their ratio
-* error goes straight into VREF, so they are large (W*L = 320 um2) and in moderate inversion:
-* sigma(Vth) = 5.86 mV um / sqrt(320 um2) = 0.33 mV per device; at gm/I of about 12 /V that is
-* 0.4 % per device before beta mismatch (design review DR5 asks 0.3 % for MP3 / MP1: closes with
-* the spread work of the next issue). L = 40 um: high output resistance, so the line sensitivity
-* stays far under 3 %/V (design review DR4). Wells at vdd. Separate instances, no m.
-* Gate load on vg: about 3 x 1.8 pF, plus MPb.
-* MPb copies about 0.12 uA into the OTA's bias cell (ib): W = 3.4 um, the ratio 3.4 / 8 of MP1.
-.subckt vref_mirror vg a b vref ib vdd
-* Each device is two 20 um long halves in series (the kit's models stop at L = 20.2 um).
-XMP1u m1   vg vdd  vdd sky130_fd_pr__pfet_01v8 w=8 l=20
-XMP1l a    vg m1   vdd sky130_fd_pr__pfet_01v8 w=8 l=20
-XMP2u m2   vg vdd  vdd sky130_fd_pr__pfet_01v8 w=8 l=20
-XMP2l b    vg m2   vdd sky130_fd_pr__pfet_01v8 w=8 l=20
-XMP3u m3   vg vdd  vdd sky130_fd_pr__pfet_01v8 w=8 l=20
-XMP3l vref vg m3   vdd sky130_fd_pr__pfet_01v8 w=8 l=20
-XMPbu mb   vg vdd  vdd sky130_fd_pr__pfet_01v8 w=3.4 l=20
-XMPbl ib   vg mb   vdd sky130_fd_pr__pfet_01v8 w=3.4 l=20
+* ----------------------------------------------------------------------------------------------
+* vref_mirror.spice  Drovane core current sources, gates at vg
+* ----------------------------------------------------------------------------------------------
+.subckt vref_mirror vg a b vref ib done vdd vss
+
+* MP1, MP2, MP3 into A, B and vref
+* Their ratio errors reach VREF directly, and they were the largest term of its spread. Each is
+* 12/60 um (720 um2, sigma(I) 0.22 % a device at 0.28 uA, moderate inversion), three 20 um thirds
+* in series because the kit's models stop at L = 20.2 um. Long channels keep the line sensitivity
+* low. Separate instances, wells at vdd.
+XMP1u m1a  vg vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMP1m m1b  vg m1a vdd sky130_fd_pr__pfet_01v8 w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMP1l a    vg m1b vdd sky130_fd_pr__pfet_01v8 w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMP2u m2a  vg vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMP2m m2b  vg m2a vdd sky130_fd_pr__pfet_01v8 w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMP2l b    vg m2b vdd sky130_fd_pr__pfet_01v8 w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMP3u m3a  vg vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMP3m m3b  vg m3a vdd sky130_fd_pr__pfet_01v8 w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMP3l vref vg m3b vdd sky130_fd_pr__pfet_01v8 w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* MPb, about 0.12 uA into the OTA's bias cell (ib), 5.1/60 um: the ratio 3.4 / 8 of MP1
+XMPbu mba  vg vdd vdd sky130_fd_pr__pfet_01v8 w=5.1 l=20 ad=1.48 as=1.48 pd=10.78 ps=10.78
+XMPbm mbb  vg mba vdd sky130_fd_pr__pfet_01v8 w=5.1 l=20 ad=1.48 as=1.48 pd=10.78 ps=10.78
+XMPbl ib   vg mbb vdd sky130_fd_pr__pfet_01v8 w=5.1 l=20 ad=1.48 as=1.48 pd=10.78 ps=10.78
+
+* VREF held at vss until done
+* The start-up takes the branch current to several times its final value, and every trial code
+* of the search moves VREF by up to some 15 %. Released at done, VREF rises once, with R4 x
+* C(vref), and never overshoots into the LDO.
+XIdp  doneb done vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIdn  doneb done vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSV   vref doneb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* wire loads, estimated
+* vg and vref run across the macro; A and B join the mirror to the drawn core.
+Cw_vg   vg   vdd 50f
+Cw_vref vref vdd 30f
+Cw_a    a    vdd 20f
+Cw_b    b    vdd 20f
 .ends vref_mirror

@@ -1,55 +1,21 @@
-// cal_sar: power-up offset calibration of the Drovane error amplifier.
-//
-// A 6-bit successive-approximation search of the OTA's trim DAC code, run once
-// after every release of rst_n (which comes from the start-up circuit's rdy).
-// Drovane architecture, "Calibration logic".
-//
-// Sequence after the synchronised reset release (one clock = 2 us at 500 kHz):
-//   WAIT     32 clocks  loop closed at mid-scale (trim = 32); cmp_en = cal_en.
-//                       cal_en = 0 at the end of WAIT: straight to DONE, trim = 32.
-//   per bit k = 5 .. 0:
-//     REFRESH 2 clocks  trim = trial code (code with bit k set), loop closed,
-//                       comparator inputs reset (crst).
-//     COMPARE 3 clocks  at its first rising edge the loop opens (cls = 0, vg
-//                       held) and crst falls; half a clock later, on the falling
-//                       edge, cph rises (in+ moved to A, Cc floated, half-step
-//                       leg on). The comparator is strobed in clocks 2 and 3
-//                       (cmp_clk = clk for their first half). At the rising edge
-//                       that ends COMPARE the bit is kept on cmp = 1 and cph
-//                       falls; cls and crst rise half a clock later.
-//   FINAL    2 clocks   final code, loop closed (crst stays 0).
-//   DONE                done = 1, code held, comparator off, own clock gated off.
-// About 2 (synchroniser) + 32 + 6 x 5 + 2 = 66 clocks = 132 us from rst_n rising.
-//
-// Sign chain: with the OTA inputs shorted (cph = 1), its output rises when the
-// code is below the code that cancels the offset; the comparator, reset to its
-// own common mode during REFRESH, latches cmp = 1 when the output rose; so the
-// bit is kept on cmp = 1 (the code must go higher) and cleared on cmp = 0.
-// The half-step trim leg, on with cph, moves the decision point by half a step,
-// so that the final residual is centred on zero rather than lying between zero
-// and one step.
-//
-// Every flop resets to 0 and the all-zero state is the reset state: the trim
-// register holds the code with its MSB inverted (mid-scale 32 is stored as 0).
-// So the outputs are right from the first evaluation of a two-state simulation
-// too, before the first clock edge.
-//
-// Asynchronous reset, synchronised release: rst_n low at any time returns the
-// outputs to trim = 32, cls = 1, done = 0 at once (a brown-out re-calibrates).
-// cal_en is a static pin; it is sampled each clock of WAIT and read at its end.
+// -----------------------------------------------------------------------------------------------
+// cal_sar.sv  Power-up offset calibration of the Drovane OTA
+// -----------------------------------------------------------------------------------------------
 
 module cal_sar (
     input  logic       clk,      // 500 kHz
     input  logic       rst_n,    // asynchronous, active low (start-up rdy)
     input  logic       cal_en,   // 1: calibrate at power-up
     input  logic       cmp,      // comparator's latched decision: 1 = OTA output rose
+    input  logic       pgood,    // supply detector: 1 = supply high enough to calibrate
     output logic [5:0] trim,     // trim code, offset binary, 32 = zero trim
     output logic       cls,      // 1: OTA output switch closed onto vg
-    output logic       cph,      // 1: COMPARE phase (in+ at A, Cc floated, half-step leg)
+    output logic       cph,      // 1: COMPARE phase (inputs to A and the tap, Cc floated)
     output logic       crst,     // 1: comparator inputs reset to its common mode
     output logic       cmp_clk,  // comparator strobe, 1 = evaluate
     output logic       cmp_en,   // comparator powered
-    output logic       done      // calibration finished, code held
+    output logic       done,     // calibration finished, code held
+    output logic       fast      // 1: the OTA's bias filter bypassed
 );
 
   // ---------------------------------------------------------------- reset
@@ -61,6 +27,13 @@ module cal_sar (
     if (!rst_n) rsync <= 2'b00;
     else        rsync <= {rsync[0], 1'b1};
   wire rst_i_n = rsync[1];
+
+  // pgood is asynchronous: two flops on the free-running clock.
+  logic [1:0] psync;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) psync <= 2'b00;
+    else        psync <= {psync[0], pgood};
+  wire pgood_s = psync[1];
 
   // ------------------------------------------------------- clock gate
   // Latch-based gate: the latch is transparent while clk is low, so its
@@ -75,6 +48,17 @@ module cal_sar (
   wire gclk = clk & ~off_l;
 
   // ------------------------------------------------------- state machine
+  // WAIT 32 clocks at mid-scale with the loop closed, fast = 1 for the first 24, then held
+  // until pgood has been seen. Per bit, 5 down to 0: REFRESH 4 clocks with the trial code and
+  // the loop closed, COMPARE 4 clocks with the loop open and the comparator strobed in clocks 3
+  // and 4; the bit is kept on cmp = 1, since the OTA output rises while the code is below the
+  // one that cancels the offset. FINAL 2 clocks, then DONE with the clock gated off. About
+  // 2 + 32 + 6 x 8 + 2 = 84 clocks, 168 us, from rst_n.
+  //
+  // Every flop resets to 0 and the all-zero state is the reset state: the trim register holds
+  // the code with its MSB inverted, so mid-scale 32 is stored as 0, and the outputs are right
+  // from the first evaluation of a two-state simulation. rst_n low at any time returns the
+  // outputs to trim = 32, cls = 1, done = 0 at once, so a brown-out recalibrates.
   typedef enum logic [2:0] {
     S_WAIT    = 3'd0,
     S_REFRESH = 3'd1,
@@ -89,7 +73,7 @@ module cal_sar (
   logic [5:0] code_x;   // code with its MSB inverted (reset 0 = code 32)
   logic       cal_q;    // cmp_en: cal_en sampled in WAIT, held in the search, cleared at done
   logic       cph_p;    // COMPARE, on rising edges: 1 from its first edge to the edge that ends it
-  logic       ref_p;    // search REFRESH, on rising edges
+  logic       slow_q;   // 0 in the first 24 clocks of WAIT (fast = 1)
 
   wire [5:0] code = code_x ^ 6'b100000;
   wire [2:0] k    = 3'd5 - kk;
@@ -104,18 +88,20 @@ module cal_sar (
       code_x <= '0;
       cal_q  <= 1'b0;
       cph_p  <= 1'b0;
-      ref_p  <= 1'b0;
+      slow_q <= 1'b0;
       done_q <= 1'b0;
     end else begin
       cnt <= cnt + 5'd1;
       case (state)
         S_WAIT: begin
           cal_q <= cal_en;
+          if (cnt == 5'd23) slow_q <= 1'b1;
           if (cnt == 5'd31) begin
             cnt <= '0;
-            if (cal_en) begin
+            if (cal_en && !pgood_s) begin
+              cnt <= cnt;          // hold at the end of WAIT until the supply is good
+            end else if (cal_en) begin
               state <= S_REFRESH;  // trial for bit 5 is 32: the code already held
-              ref_p <= 1'b1;
             end else begin
               state  <= S_DONE;
               cal_q  <= 1'b0;
@@ -123,13 +109,12 @@ module cal_sar (
             end
           end
         end
-        S_REFRESH: if (cnt == 5'd1) begin
+        S_REFRESH: if (cnt == 5'd3) begin
           cnt   <= '0;
           state <= S_COMPARE;
-          ref_p <= 1'b0;
           cph_p <= 1'b1;
         end
-        S_COMPARE: if (cnt == 5'd2) begin
+        S_COMPARE: if (cnt == 5'd3) begin
           cnt   <= '0;
           cph_p <= 1'b0;
           // Keep bit k on cmp = 1, clear it on cmp = 0 (sign chain above);
@@ -139,7 +124,6 @@ module cal_sar (
             state <= S_FINAL;
           end else begin
             state <= S_REFRESH;
-            ref_p <= 1'b1;
             kk    <= kk + 3'd1;
           end
         end
@@ -155,14 +139,14 @@ module cal_sar (
 
   // Half-clock delays on the falling edge.
   logic cph_n;  // cph_p delayed half a clock
-  logic stb_n;  // strobe enable: 1 from the falling edge in COMPARE's clock 1 to the one in clock 3
+  logic stb_n;  // strobe enable: from the falling edge in clock 2 to the one in clock 4
   always_ff @(negedge gclk or negedge rst_i_n)
     if (!rst_i_n) begin
       cph_n <= 1'b0;
       stb_n <= 1'b0;
     end else begin
       cph_n <= cph_p;
-      stb_n <= (state == S_COMPARE) && (cnt != 5'd2);
+      stb_n <= (state == S_COMPARE) && ((cnt == 5'd1) || (cnt == 5'd2));
     end
 
   // Outputs: each is a flop, or a gate of one flop changed on rising edges and
@@ -170,9 +154,10 @@ module cal_sar (
   assign trim    = code;
   assign cph     = cph_p & cph_n;     // rises on a falling edge, falls on a rising edge
   assign cls     = ~(cph_p | cph_n);  // falls on a rising edge, rises on a falling edge
-  assign crst    = ref_p & ~cph_n;    // after COMPARE: rises on the falling edge with cls
+  assign crst    = ~cph_p;            // falls as the loop opens, rises before it closes
   assign cmp_clk = gclk & stb_n;      // enable changed on falling edges only
   assign cmp_en  = cal_q;             // a flop: cal_en in WAIT, held through the search, 0 at done
   assign done    = done_q;
+  assign fast    = ~slow_q;
 
 endmodule
