@@ -1,7 +1,8 @@
 # Drovane: build from source and run the reference's main job.
 #   make         build, then the power-up and calibration at typical (one run, no mismatch)
-#   make check   what CI runs: build, `signoff run` on each configuration in signoff/, print
-#                signoff/pending; fails on SIGNOFF FAIL or ERROR
+#   make check   what CI runs: build, the scripts' tests, `signoff run` on each configuration in
+#                signoff/, print signoff/pending; fails on SIGNOFF FAIL or ERROR
+#   make cal-1ms a record too long for CI (see below)
 #   make clean
 # The sign-off command `signoff` is a tool that the project needs (see README).
 
@@ -14,7 +15,7 @@ all: power-up
 
 include Makefile.logic
 
-build: build/cal_cosim.so layouts
+build: build/cal_cosim.so layouts build/extracted/vref_res_merged.spice
 
 # Drawn blocks: one Magic script a cell (layout/CELL.tcl, run from build/gds, writes CELL.gds)
 LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
@@ -27,12 +28,20 @@ build/gds/%.gds: layout/%.tcl
 	  < /dev/null > $*.log 2>&1 || { cat $*.log; exit 1; }
 	@test -f $@ || { cat build/gds/$*.log; echo "layout/$*.tcl wrote no $@"; exit 1; }
 
+# The resistor array's extraction with each string merged into one device, for the benches: the
+# 155 drawn units simulate some 50 times slower than their schematic
+build/extracted/vref_res_merged.spice: build/gds/vref_res.gds scripts/merge_series_resistors.py
+	signoff extract signoff/vref_res.toml vref_res > build/extract-vref_res.log 2>&1 \
+	  || { cat build/extract-vref_res.log; exit 1; }
+	python3 scripts/merge_series_resistors.py build/extracted/vref_res.spice $@
+
 # The main job: the whole macro powering up and calibrating at tt, logic acting.
 power-up: build
 	signoff sim signoff/drovane.toml cal --corner tt --samples 0 | tee build/power-up.txt
 	@grep -E '^cal tt:' build/power-up.txt >/dev/null || { echo "power-up printed no figures"; exit 1; }
 
 check: build
+	python3 -m unittest discover -s tests -v
 	@set -o pipefail; rc=0; \
 	for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
@@ -52,6 +61,16 @@ CORNER ?= tt
 .PHONY: block
 block:
 	signoff sim benches/blocks/blocks.toml $(BENCH) --corner $(CORNER)
+
+# Records too long for CI, each kept in build/records/ (results recorded in README)
+#   make cal-1ms     power-up and calibration on a 1 ms supply ramp, nominal, at every corner
+.PHONY: cal-1ms
+cal-1ms: build
+	mkdir -p build/records
+	set -o pipefail; for c in tt ss_cold ff_hot; do \
+	  signoff sim signoff/drovane.toml cal --corner $$c --samples 0 --at tramp=1m \
+	    --out build/records/cal-1ms-$$c; \
+	done 2>&1 | tee build/records/cal-1ms.txt
 
 # Plots for the datasheet and the review (generated; committed with their generator)
 .PHONY: plots

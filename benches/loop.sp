@@ -9,11 +9,17 @@ Drovane loop: loop gain of the reference loop by Tian's probe at the OTA output
 .include fixture.spice
 .include ../cells/drovane.spice
 Xfix src vdd vref 0 fixture
-Xdut vdd 0 vref vgo vg a b t5 t4 t3 t2 t1 t0 cls cph crst cmp_clk cmp_en q rdy drovane_analog
+Xdut vdd 0 vref vgo vg a b t5 t4 t3 t2 t1 t0 cls cph crst cmp_clk cmp_en q rdy fast pgood adone drovane_analog
 .include midscale.spice
 Vi vg vgo dc 0 ac 1
 Ii 0 vg dc 0 ac 0
-.nodeset v(vg)={vdd - 1.25} v(a)=1.0 v(b)=1.0 v(xdut.xcore.c)=0.88 v(vref)=0.6
+* Node guesses from each corner's settled power-up (a self-biased core has a zero-current
+* solution too, which the op must not find)
+.param dno = {vdd < 1.7 ? 0.57 : (vdd > 1.9 ? 0.25 : 0.41)}
+.param dnl = {vdd < 1.7 ? 0.65 : (vdd > 1.9 ? 0.41 : 0.55)}
+.param dvg = {vdd < 1.7 ? 1.27 : (vdd > 1.9 ? 1.19 : 1.25)}
+.nodeset v(vg)={vdd - dvg} v(vgo)={vdd - dvg} v(a)=1.0 v(b)=1.0 v(xdut.xcore.c)=0.9 v(vref)=0.6
++ v(xdut.no)={vdd - dno} v(xdut.xota.nl)={vdd - dnl}
 .control
 op
 let va = v(a)

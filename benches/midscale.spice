@@ -12,3 +12,5 @@ Vcph cph 0 0
 Vcrst crst 0 0
 Vcck cmp_clk 0 0
 Vcen cmp_en 0 0
+Vfast fast 0 0
+Vadone adone 0 {vdd}

@@ -9,7 +9,7 @@ Drovane noise: output noise density at VREF from .noise, mid-scale code, closed 
 .include ../cells/drovane.spice
 .options sparse
 Xfix src vdd vref 0 fixture
-Xdut vdd 0 vref vg vg a b t5 t4 t3 t2 t1 t0 cls cph crst cmp_clk cmp_en q rdy drovane_analog
+Xdut vdd 0 vref vg vg a b t5 t4 t3 t2 t1 t0 cls cph crst cmp_clk cmp_en q rdy fast pgood adone drovane_analog
 .include midscale.spice
 .nodeset v(vg)={vdd - 1.25} v(a)=1.0 v(b)=1.0 v(xdut.xcore.c)=0.88 v(vref)=0.6
 * a dummy input for .noise (the output noise is what is judged)

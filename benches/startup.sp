@@ -14,7 +14,7 @@ Drovane startup: the self-biased core and bias start and VREF settles, supply ra
 .csparam tend = {tramp + 300u}
 .csparam t16c = {tramp * min(1, 1.6 / vdd)}
 Xfix src vdd vref 0 fixture tr={tramp}
-Xdut vdd 0 vref vg vg a b t5 t4 t3 t2 t1 t0 cls cph crst cmp_clk cmp_en q rdy drovane_analog
+Xdut vdd 0 vref vg vg a b t5 t4 t3 t2 t1 t0 cls cph crst cmp_clk cmp_en q rdy fast pgood adone drovane_analog
 .include midscale.spice
 Bforce vg 0 I = {force} * 2u * (time < {tramp + 20u} ? 1 : 0)
 .save v(vref) v(b) v(xdut.xcore.c) v(vdd) v(vg) v(rdy)

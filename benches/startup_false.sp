@@ -10,7 +10,7 @@ Drovane startup_false: the macro leaves the false state of the plan's second rev
 .include ../cells/drovane.spice
 .param force = 0
 Xfix src vdd vref 0 fixture tr=1n
-Xdut vdd 0 vref vg vg a b t5 t4 t3 t2 t1 t0 cls cph crst cmp_clk cmp_en q rdy drovane_analog
+Xdut vdd 0 vref vg vg a b t5 t4 t3 t2 t1 t0 cls cph crst cmp_clk cmp_en q rdy fast pgood adone drovane_analog
 .include midscale.spice
 Bforce vg 0 I = {force} * 2u * (time < 20u ? 1 : 0)
 .ic v(a)=0.53 v(b)=0.53 v(xdut.xcore.c)=0.53 v(vref)=0.27 v(vg)={vdd - 1.05}

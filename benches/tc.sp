@@ -13,9 +13,10 @@ Vclk clk 0 pulse(0 {vdd} 1u 20n 20n 0.98u 2u)
 Xfix src vdd vref 0 fixture
 Xcal vdd 0 clk src vref done drovane
 Xfix2 src2 vdd2 vref2 0 fixture
-Xdut vdd2 0 vref2 vg vg a b t5 t4 t3 t2 t1 t0 cls cph crst cmp_clk cmp_en q rdy drovane_analog
+Xdut vdd2 0 vref2 vg vg a b t5 t4 t3 t2 t1 t0 cls cph crst cmp_clk cmp_en q rdy fast pgood adone drovane_analog
 .include midscale.spice
 .nodeset v(vg)={vdd - 1.25} v(a)=1.0 v(b)=1.0 v(xdut.xcore.c)=0.88 v(vref2)=0.6
+.options method=gear
 .save v(done) v(xcal.t5) v(xcal.t4) v(xcal.t3) v(xcal.t2) v(xcal.t1) v(xcal.t0) v(vdd)
 + v(b) v(xdut.xcore.c) v(vref2)
 .control

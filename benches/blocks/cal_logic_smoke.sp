@@ -39,7 +39,7 @@ Vrst rst_n 0 PWL(0 0 20u 0 20.02u {vdd} 100u {vdd} 100.02u 0 104u 0 104.02u {vdd
 + 245u {vdd} 245.02u 0 250u 0 250.02u {vdd})
 Vcal cal_en 0 PWL(0 {vdd} 247u {vdd} 247.02u 0)
 
-Xlogic clk rst_n cal_en cmp t5 t4 t3 t2 t1 t0 cls cph crst cmp_clk cmp_en done vdd 0 cal_logic
+Xlogic clk rst_n cal_en cmp vdd t5 t4 t3 t2 t1 t0 cls cph crst cmp_clk cmp_en done fast vdd 0 cal_logic
 
 * ---- behavioural OTA and comparator
 * code read from the trim pins, each judged at vdd/2

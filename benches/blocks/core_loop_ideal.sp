@@ -3,7 +3,7 @@ Drovane core with an ideal transconductance amplifier: power-up and operating po
 * a transconductor from V(B) - V(A) into vg with 100 Mohm and 0.5 pF, so the start-up can pull vg.
 Vsrc src 0 pwl(0 0 10u {vdd})
 Rsrc src vdd 1k
-Xcore vg a b vref ib rdy kick vdd 0 vref_core
+Xcore vg a ap b vref ib rdy kick vdd vdd 0 vref_core
 * the start-up kick has no OTA first stage to act on here
 Ckick kick 0 10f
 .include ../../cells/vref_core.spice

@@ -24,9 +24,9 @@ Binp inp 0 V = v(a) - (v(fbl) - {vgh}) + v(st)
 Binm inm 0 V = v(a)
 Xbias ib 0 bias
 Xpair inp inm nO nL ns 0 ota_inpair
-Xota nL nO ns oout ccp ccn ib vdda 0 ota
-Xdac nL nO cph t5 t4 t3 t2 t1 t0 ib vdda 0 trimdac
-Xsw a b inpx inmx oout vg nO nL ccp ccn cls cph vdda 0 calsw
+Xota nL nO ns oout ccp ccn ib 0 vdda 0 ota
+Xdac nL nO t5 t4 t3 t2 t1 t0 ib vdda vdda 0 trimdac
+Xsw a a b inpx inmx oout vg nO nL ccp ccn cls cph vdda 0 calsw
 .control
 op
 echo "oout_op_v = $&v(oout)"

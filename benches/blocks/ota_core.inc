@@ -6,7 +6,7 @@ Vea  eav 0 {vdd}
 Iea  eav eas 0.5u
 XMea 0 vref eas eas sky130_fd_pr__pfet_01v8 w=10 l=1
 Cl   vref 0 2p
-Xcore vg a b vref ib rdy nO vdd 0 vref_core
+Xcore vg a ap b vref ib rdy nO vdd vdd 0 vref_core
 * comparator coupling capacitor on the OTA output (wire-load of the bench)
 Coout oout 0 150f
 .include ../../cells/vref_core.spice

@@ -16,9 +16,9 @@ Vcphd cphd 0 0
 Via vdd vdda 0
 Xbias ib 0 bias
 Xpair inp inm nO nL ns 0 ota_inpair
-Xota nL nO ns oout ccp ccn ib vdda 0 ota
-Xdac nL nO cphd t5 t4 t3 t2 t1 t0 ib vdda 0 trimdac
-Xsw a b inp inm oout vg nO nL ccp ccn cls cph vdda 0 calsw
+Xota nL nO ns oout ccp ccn ib 0 vdda 0 ota
+Xdac nL nO t5 t4 t3 t2 t1 t0 ib vdda vdda 0 trimdac
+Xsw a a b inp inm oout vg nO nL ccp ccn cls cph vdda 0 calsw
 * initial guesses for the OTA's own nodes (besides those of the core in ota_core.inc)
 .nodeset v(oout)={vdd < 1.7 ? 0.33 : (vdd > 1.9 ? 0.79 : 0.56)} v(nO)={vdd - 0.3} v(nL)={vdd - 0.3}
 .control

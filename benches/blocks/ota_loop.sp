@@ -9,7 +9,7 @@ Vt1 t1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 Vt0 t0 0 {vdd*(code - 2*floor(code/2))}
 Vcls cls 0 {vdd}
 Vcph cph 0 0
-Xota a b vgo ib oout nO cls cph t5 t4 t3 t2 t1 t0 vdd 0 ota_cal
+Xota a ap b vgo ib oout nO cls cph t5 t4 t3 t2 t1 t0 0 vdd vdd 0 ota_cal
 * Tian probe: driver side vgo (OTA through cls), load side vg
 Vprb vgo vg dc 0 ac 0
 Iprb 0 vgo dc 0 ac 0

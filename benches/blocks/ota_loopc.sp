@@ -11,7 +11,7 @@ Vcls cls 0 {vdd}
 Vcph cph 0 0
 * the OTA's own supply pin through an ammeter
 Via vdd vdda 0
-Xota a b vgo ib oout nO cls cph t5 t4 t3 t2 t1 t0 vdda 0 ota_cal
+Xota a ap b vgo ib oout nO cls cph t5 t4 t3 t2 t1 t0 0 vdda vdda 0 ota_cal
 * Tian probe: driver side vgo (OTA through cls), load side vg
 Vprb vgo vg dc 0 ac 0
 Iprb 0 vgo dc 0 ac 0

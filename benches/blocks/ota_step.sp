@@ -16,7 +16,7 @@ Vt0 t0 0 0
 Vcls cls 0 pwl(0 {vdd} 70u {vdd} 70.02u 0 77u 0 77.02u {vdd} 180u {vdd} 180.02u 0 187u 0 187.02u {vdd})
 Vcph cph 0 pwl(0 0 70.5u 0 70.52u {vdd} 76.5u {vdd} 76.52u 0 180.5u 0 180.52u {vdd} 186.5u {vdd} 186.52u 0)
 Via vdd vdda 0
-Xota a b vg ib oout nO cls cph t5 t4 t3 t2 t1 t0 vdda 0 ota_cal
+Xota a ap b vg ib oout nO cls cph t5 t4 t3 t2 t1 t0 0 vdda vdda 0 ota_cal
 .include ../../cells/ota_cal.spice
 .control
 save v(a) v(b) v(vg) v(oout) v(vref) v(cls) v(cph) v(xota.nO) v(xota.ccp) v(xota.ccn) via#branch

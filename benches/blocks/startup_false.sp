@@ -6,7 +6,7 @@ Drovane start-up from a false state (second plan review, case 1)
 * (A = B = 0.53 V, VREF = 0.27 V). The start-up senses the drop across R1, which is zero there,
 * so it must pull vg down and bring the core to its real operating point.
 Vsrc vdd 0 {vdd}
-Xcore vg a b vref ib rdy kick vdd 0 vref_core
+Xcore vg a ap b vref ib rdy kick vdd vdd 0 vref_core
 * the start-up kick has no OTA first stage to act on here
 Ckick kick 0 10f
 .include ../../cells/vref_core.spice

@@ -2,7 +2,7 @@ Drovane trim check: closed-loop V(B) - V(A) at codes 0, 32 and 63 (operating poi
 .include ../fixture.spice
 .include ../../cells/drovane.spice
 Xfix src vdd vref 0 fixture
-Xdut vdd 0 vref vg vg a b t5 t4 t3 t2 t1 t0 cls cph crst cmp_clk cmp_en q rdy drovane_analog
+Xdut vdd 0 vref vg vg a b t5 t4 t3 t2 t1 t0 cls cph crst cmp_clk cmp_en q rdy fast pgood adone drovane_analog
 .include ../midscale.spice
 .nodeset v(vg)={vdd - 1.25} v(a)=1.0 v(b)=1.0 v(xdut.xcore.c)=0.88 v(vref)=0.6
 .control

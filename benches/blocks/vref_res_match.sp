@@ -5,8 +5,8 @@ VREF that the core resistor network alone gives, ideal sources at A, B and C
 * ----------------------------------------------------------------------------------------------
 
 * Node voltages held by the loop and the pair
-.param va    = 0.57
-.param vb    = 0.57
+.param va    = 0.995
+.param vb    = 0.995
 .param dvsg  = 0.12
 
 Xres  a b c vref vss  vref_res

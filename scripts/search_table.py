@@ -1,0 +1,91 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------------------------
+# search_table.py
+# Search against the best code, sample by sample
+# ------------------------------------------------------------------------------------------------
+"""Usage: search_table.py CAL_RUNS SWEEP_RUNS
+
+CAL_RUNS and SWEEP_RUNS are the per-run folders that `signoff sim` leaves for the `cal` bench
+and for the code-sweep block bench (`sweep`) at one corner and one draw of samples: one folder a
+run, named alike in both, each with its run.log. For every run it prints the code that the search
+reached, the code with the smallest closed-loop offset in the sweep and both offsets, then each
+bit's decision against the offset at its trial code, for trials within 2 mV of zero (the rest
+are not close calls). It exits non-zero on a missing folder, a run missing from either side, or
+a log without its figures.
+"""
+import pathlib
+import re
+import sys
+
+FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)$", re.M)
+NEAR_MV = 2.0
+SWEEP = re.compile(r"^sweep code (\d+) offset_mv ([-+0-9.eE]+)$", re.M)
+
+
+def figures(log):
+    return {name: float(value) for name, value in FIGURE.findall(log)}
+
+
+def sweep(log):
+    return {int(code): float(offset) for code, offset in SWEEP.findall(log)}
+
+
+def trials(code):
+    """(bit, trial code, kept) for the six bits of a search that ended on code."""
+    found, prefix = [], 0
+    for bit in range(5, -1, -1):
+        trial = prefix | (1 << bit)
+        kept = (code >> bit) & 1
+        found.append((bit, trial, kept))
+        if kept:
+            prefix |= 1 << bit
+    return found
+
+
+def table(cal_dir, sweep_dir):
+    cal_dir, sweep_dir = pathlib.Path(cal_dir), pathlib.Path(sweep_dir)
+    runs = sorted(p.name for p in cal_dir.iterdir() if p.is_dir()) if cal_dir.is_dir() else []
+    if not runs:
+        raise ValueError(f"no runs in {cal_dir}")
+    rows, decisions = [], []
+    for run in runs:
+        cal_log = cal_dir / run / "run.log"
+        sweep_log = sweep_dir / run / "run.log"
+        if not cal_log.is_file() or not sweep_log.is_file():
+            raise ValueError(f"run {run} is missing a log")
+        cal = figures(cal_log.read_text())
+        offsets = sweep(sweep_log.read_text())
+        if "code" not in cal or "residual_abs_mv" not in cal or len(offsets) < 2:
+            raise ValueError(f"run {run} has no code, residual or sweep")
+        code = int(round(cal["code"]))
+        best = min(offsets, key=lambda c: (abs(offsets[c]), c))
+        rows.append((run, code, cal["residual_abs_mv"], best, abs(offsets[best])))
+        for bit, trial, kept in trials(code):
+            if trial in offsets:
+                decisions.append((run, bit, trial, offsets[trial], kept))
+    return rows, decisions
+
+
+def main(argv):
+    if len(argv) != 3:
+        sys.exit(__doc__)
+    try:
+        rows, decisions = table(argv[1], argv[2])
+    except (ValueError, OSError) as err:
+        sys.exit(f"search_table: {err}")
+    print("| run | code | residual (mV) | best code | its offset (mV) | search |")
+    print("|---|---|---|---|---|---|")
+    for run, code, residual, best, best_offset in rows:
+        verdict = "best" if code == best else ("neighbour" if abs(code - best) == 1 else "off")
+        print(f"| {run} | {code} | {residual:.3f} | {best} | {best_offset:.3f} | {verdict} |")
+    print()
+    print("| offset at trial (mV) | kept | bit | run |")
+    print("|---|---|---|---|")
+    for run, bit, trial, offset, kept in sorted(decisions, key=lambda d: d[3]):
+        if abs(offset) >= NEAR_MV:
+            continue
+        print(f"| {offset:+.3f} | {'yes' if kept else 'no'} | {bit} | {run} |")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

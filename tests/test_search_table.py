@@ -1,0 +1,51 @@
+# ------------------------------------------------------------------------------------------------
+# test_search_table.py
+# Known answers and bad inputs for the search table
+# ------------------------------------------------------------------------------------------------
+import pathlib
+import sys
+import unittest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import search_table  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "search_table"
+
+
+class SearchTable(unittest.TestCase):
+    def test_known_answer(self):
+        rows, decisions = search_table.table(CASES / "good" / "cal", CASES / "good" / "sweep")
+        self.assertEqual(rows[0], ("s1", 33, 0.15, 33, 0.15))
+        self.assertIn(("s1", 5, 32, -0.7, 1), decisions)
+        self.assertIn(("s1", 0, 33, 0.15, 1), decisions)
+        # trial 48 lies outside the sweep, so it has no decision row
+        self.assertNotIn(48, [d[2] for d in decisions if d[0] == "s1"])
+
+    def test_best_in_both_orders(self):
+        rows, _ = search_table.table(CASES / "good" / "cal", CASES / "good" / "sweep")
+        # s1: the smallest offset comes after larger ones; s2: it comes first
+        self.assertEqual(rows[0][3], 33)
+        self.assertEqual(rows[1][3], 30)
+        self.assertAlmostEqual(rows[1][4], 0.1)
+
+    def test_trials_of_a_code(self):
+        self.assertEqual(search_table.trials(33),
+                         [(5, 32, 1), (4, 48, 0), (3, 40, 0), (2, 36, 0), (1, 34, 0), (0, 33, 1)])
+        self.assertEqual(search_table.trials(30)[0], (5, 32, 0))
+
+    def test_missing_sweep_fails(self):
+        with self.assertRaises(ValueError):
+            search_table.table(CASES / "missing" / "cal", CASES / "missing" / "sweep")
+
+    def test_garbled_code_fails(self):
+        with self.assertRaises(ValueError):
+            search_table.table(CASES / "garbled" / "cal", CASES / "garbled" / "sweep")
+
+    def test_empty_folder_fails(self):
+        with self.assertRaises(ValueError):
+            search_table.table(CASES / "missing" / "sweep", CASES / "good" / "sweep")
+
+
+if __name__ == "__main__":
+    unittest.main()
