@@ -16,7 +16,9 @@ Drovane startup: the self-biased core and bias start and VREF settles, supply ra
 Xfix src vdd vref 0 fixture tr={tramp}
 Xdut vdd 0 vref vg vg a b t5 t4 t3 t2 t1 t0 cls cph crst cmp_clk cmp_en q rdy fast pgood adone drovane_analog
 .include midscale.spice
-Bforce vg 0 I = {force} * 2u * (time < {tramp + 20u} ? 1 : 0)
+* The forced sink grows with the pin from 0.5 to 1.5 V: a full 2 uA from a supply of a few mV
+* drove vg below ground and took the simulator down to nanosecond steps for hundreds of us.
+Bforce vg 0 I = {force} * 2u * (time < {tramp + 20u} ? 1 : 0) * max(0, min(1, v(vdd) - 0.5))
 .save v(vref) v(b) v(xdut.xcore.c) v(vdd) v(vg) v(rdy)
 .control
 tran 0.2u $&tend uic

@@ -10,7 +10,8 @@ and for the code-sweep block bench (`sweep`) at one corner and one draw of sampl
 run, named alike in both, each with its run.log. For every run it prints the code that the search
 reached, the code with the smallest closed-loop offset in the sweep and both offsets, then each
 bit's decision against the offset at its trial code, for trials within 2 mV of zero (the rest
-are not close calls). It exits non-zero on a missing folder, a run missing from either side, or
+are not close calls), and a count by bit of the decisions that disagree with the half step (a bit
+should be kept when the offset at its trial is under half the sample's mean step). It exits non-zero on a missing folder, a run missing from either side, or
 a log without its figures.
 """
 import pathlib
@@ -59,10 +60,12 @@ def table(cal_dir, sweep_dir):
             raise ValueError(f"run {run} has no code, residual or sweep")
         code = int(round(cal["code"]))
         best = min(offsets, key=lambda c: (abs(offsets[c]), c))
+        codes = sorted(offsets)
+        step = (offsets[codes[-1]] - offsets[codes[0]]) / (codes[-1] - codes[0])
         rows.append((run, code, cal["residual_abs_mv"], best, abs(offsets[best])))
         for bit, trial, kept in trials(code):
             if trial in offsets:
-                decisions.append((run, bit, trial, offsets[trial], kept))
+                decisions.append((run, bit, trial, offsets[trial], kept, step))
     return rows, decisions
 
 
@@ -81,10 +84,25 @@ def main(argv):
     print()
     print("| offset at trial (mV) | kept | bit | run |")
     print("|---|---|---|---|")
-    for run, bit, trial, offset, kept in sorted(decisions, key=lambda d: d[3]):
+    for run, bit, trial, offset, kept, _ in sorted(decisions, key=lambda d: d[3]):
         if abs(offset) >= NEAR_MV:
             continue
         print(f"| {offset:+.3f} | {'yes' if kept else 'no'} | {bit} | {run} |")
+    print()
+    print("| bit | decisions within 2 mV | against the half step |")
+    print("|---|---|---|")
+    for bit, near, wrong in by_bit(decisions):
+        print(f"| {bit} | {near} | {wrong} |")
+
+
+def by_bit(decisions):
+    """(bit, decisions within NEAR_MV, of them against the half step) for bits 5 to 0."""
+    out = []
+    for bit in range(5, -1, -1):
+        mine = [d for d in decisions if d[1] == bit and abs(d[3]) < NEAR_MV]
+        wrong = sum(1 for d in mine if (d[3] < d[5] / 2) != bool(d[4]))
+        out.append((bit, len(mine), wrong))
+    return out
 
 
 if __name__ == "__main__":

@@ -17,8 +17,9 @@ class SearchTable(unittest.TestCase):
     def test_known_answer(self):
         rows, decisions = search_table.table(CASES / "good" / "cal", CASES / "good" / "sweep")
         self.assertEqual(rows[0], ("s1", 33, 0.15, 33, 0.15))
-        self.assertIn(("s1", 5, 32, -0.7, 1), decisions)
-        self.assertIn(("s1", 0, 33, 0.15, 1), decisions)
+        step = (0.9 - -1.4) / 3
+        self.assertIn(("s1", 5, 32, -0.7, 1, step), decisions)
+        self.assertIn(("s1", 0, 33, 0.15, 1, step), decisions)
         # trial 48 lies outside the sweep, so it has no decision row
         self.assertNotIn(48, [d[2] for d in decisions if d[0] == "s1"])
 
@@ -28,6 +29,13 @@ class SearchTable(unittest.TestCase):
         self.assertEqual(rows[0][3], 33)
         self.assertEqual(rows[1][3], 30)
         self.assertAlmostEqual(rows[1][4], 0.1)
+
+    def test_by_bit_counts_decisions_against_the_half_step(self):
+        # step 1 mV: offset 0.2 kept is right, 0.7 kept is wrong, 0.7 cleared is right
+        decisions = [("a", 0, 33, 0.2, 1, 1.0), ("b", 0, 33, 0.7, 1, 1.0),
+                     ("c", 0, 33, 0.7, 0, 1.0), ("d", 0, 33, 3.0, 1, 1.0)]
+        self.assertEqual(search_table.by_bit(decisions)[-1], (0, 3, 1))
+        self.assertEqual(search_table.by_bit(decisions)[0], (5, 0, 0))
 
     def test_trials_of_a_code(self):
         self.assertEqual(search_table.trials(33),
