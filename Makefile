@@ -30,8 +30,9 @@ build/gds/%.gds: layout/%.tcl
 
 # The resistor array's extraction with each string merged into one device, for the benches: the
 # 155 drawn units simulate some 50 times slower than their schematic
-build/extracted/vref_res_merged.spice: build/gds/vref_res.gds scripts/merge_series_resistors.py
-	signoff extract signoff/vref_res.toml vref_res > build/extract-vref_res.log 2>&1 \
+build/extracted/vref_res_merged.spice: build/gds/vref_res.gds scripts/merge_series_resistors.py \
+  layout/extract.toml
+	signoff extract layout/extract.toml vref_res > build/extract-vref_res.log 2>&1 \
 	  || { cat build/extract-vref_res.log; exit 1; }
 	python3 scripts/merge_series_resistors.py build/extracted/vref_res.spice $@
 
