@@ -14,8 +14,26 @@ Xfix src vdd vref 0 fixture
 Xcal vdd 0 clk src vref done drovane
 Xfix2 src2 vdd2 vref2 0 fixture
 Xdut vdd2 0 vref2 vg vg a b t5 t4 t3 t2 t1 t0 cls cph crst cmp_clk cmp_en q rdy fast pgood adone drovane_analog
-.include midscale.spice
-.nodeset v(vg)={vdd - 1.25} v(a)=1.0 v(b)=1.0 v(xdut.xcore.c)=0.88 v(vref2)=0.6
+* the analog copy's logic pins; the code pins are set to the calibrated code below
+Vt5    t5      0 {vdd}
+Vt4    t4      0 0
+Vt3    t3      0 0
+Vt2    t2      0 0
+Vt1    t1      0 0
+Vt0    t0      0 0
+Vcls   cls     0 {vdd}
+Vcph   cph     0 0
+Vcrst  crst    0 0
+Vcck   cmp_clk 0 0
+Vcen   cmp_en  0 0
+Vfast  fast    0 0
+Vadone adone   0 {vdd}
+* node guesses for the analog copy's operating points, as in the loop bench
+.param dno = {vdd < 1.7 ? 0.57 : (vdd > 1.9 ? 0.25 : 0.41)}
+.param dnl = {vdd < 1.7 ? 0.65 : (vdd > 1.9 ? 0.41 : 0.55)}
+.param dvg = {vdd < 1.7 ? 1.27 : (vdd > 1.9 ? 1.19 : 1.25)}
+.nodeset v(vg)={vdd - dvg} v(a)=1.0 v(b)=1.0 v(xdut.xcore.c)=0.9 v(vref2)=0.6
++ v(xdut.no)={vdd - dno} v(xdut.xota.nl)={vdd - dnl}
 .options method=gear
 .save v(done) v(xcal.t5) v(xcal.t4) v(xcal.t3) v(xcal.t2) v(xcal.t1) v(xcal.t0) v(vdd)
 + v(b) v(xdut.xcore.c) v(vref2)
