@@ -1,0 +1,158 @@
+=====================
+Drovane design review
+=====================
+
+The plan was reviewed before any circuit was drawn (findings DR1 to DR11), twice more on two
+cases of its start-up and search, and again on the first cut over corners and mismatch (R1 to
+R8). Each finding is listed below with its failing case, its severity, the fix or the reason for
+none, the test or run that covers it, and the result with the run that made it.
+
+Runs named in the table:
+
+- *CI run*: ``bash .ci/run`` on a clean clone, commit 755fd86, 2026-12-22, which runs ``signoff run`` on every
+  configuration in ``signoff/``. Its figures are the sign-off figures in the README.
+- *Verification runs*: ``signoff sim`` of ``cal`` and of the block bench ``sweep`` on the 30
+  samples of each corner that the sign-off run draws, with the three drawn blocks extracted,
+  2026-12-22. The per-sample tables are in the note "Search against the best code".
+- *Block bench*: ``make block BENCH=... CORNER=...`` of ``benches/blocks/blocks.toml``, nominal,
+  2026-12-22.
+
+Severity is *high* where a specification row fails, *medium* where a row passes with no margin
+or a figure moves with the corner, *low* otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 24 7 24 17 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+     - Result (run)
+   * - DR1
+     - The loop's sign: B on the OTA's inverting input gives positive feedback; the core runs to zero or full current.
+     - high
+     - B drives in+, A drives in-; in COMPARE in+ moves to A. One sign chain is written in the top cell and the logic.
+     - ``loop`` prints loop_sign and pm_deg at every corner.
+     - loop_sign = +1 and pm_deg 64.1, 66.6, 63.3 deg at tt, ss_cold, ff_hot (CI run).
+   * - DR2
+     - The search read an integrator: with Cc across it the open-loop OTA integrates, and earlier trials stay in its output.
+     - high
+     - COMPARE floats Cc on both plates; each bit has its own REFRESH with the loop closed.
+     - ``cal`` residual_abs_mv over 30 samples at every corner.
+     - Worst residual 0.684, 0.608, 0.748 mV at tt, ss_cold, ff_hot, limit 1 mV (CI run). An earlier draft of this table gave the nominal residuals as the 30-sample rows' figures; those rows then gave 2.86, 1.19 and 2.43 mV.
+   * - DR3
+     - No headroom for a PMOS-input OTA at 1.6 V, and a voltage-mode sum near 1.2 V.
+     - high
+     - Current-mode sum; NMOS-input OTA with the trim in its load; AC-coupled comparator at its own common mode.
+     - ``cal``, ``loop`` and ``line`` at ss_cold; ``loop`` prints the tail node.
+     - All run at ss_cold; tail_v 0.43 V at tt (CI run).
+   * - DR4
+     - Body effect: a source-fed pfet with its well at vdd moves VSG with vdd by some 40 %/V.
+     - high
+     - P1 and P2 each in the well of its own source; no third pfet in the sum.
+     - ``line`` at every corner.
+     - sens_pct_per_v 0.005, 0.042, 0.052 %/V at tt, ss_cold, ff_hot, limit 3 %/V (CI run).
+   * - DR5
+     - Core pair and mirrors too small: 1.5 to 2 % sigma of VREF against 0.83 %.
+     - high
+     - Pair of 10/8 um units (P1 2, P2 16); mirror devices 12/60 um; the pair's own row.
+     - ``vref_spread`` over 30 samples at tt; the pair's row ``pair_offset``.
+     - sigma/mean 0.358 % (CI run); pair_offset 0.451 mV, limit 0.5 mV (CI run).
+   * - DR6
+     - ngspice drops the TC of res_xhigh_po, some 150 ppm/C in a voltage-mode core.
+     - medium
+     - Current-mode sum, in which the resistors' TC cancels but for ln(I_P); rows judged as the kit simulates.
+     - The model's silicon-TC estimate.
+     - Not built yet: the model is on the pending list.
+   * - DR7
+     - Leaving calibration: a railed OTA output reconnected to the held vg kills the core or overshoots VREF.
+     - high
+     - Every REFRESH and the final one reconnect with the Miller branch back and the comparator reset first; VREF is held at vss until done.
+     - ``cal`` prints core_ok after done at every corner and sample.
+     - core_ok = 1 in every run (93 runs, CI run).
+   * - DR8
+     - Supply ramps: a settle time from a pin that never reaches 1.6 V, failed measures that keep old values, a search at 1.3 V on a 1 ms ramp.
+     - high
+     - Times from the source reaching 1.6 V; guarded measures; the supply detector holds WAIT.
+     - ``settle`` at every corner; ``make cal-1ms``.
+     - t_settle_us worst 201.5 us, limit 250 us (CI run); 1 ms ramp: residual 0.052, 0.040, 0.766 mV at tt, ss_cold, ff_hot, the search held until the pin reached about 1.5 V (make cal-1ms).
+   * - DR9
+     - The noise budget missed the mirrors: some 1.04 uV/rtHz before flicker.
+     - medium
+     - Budget from .noise; each res_xhigh_po body's 4kT/R injected in the bench.
+     - ``noise`` (stretch row); the model's noise fit.
+     - vn_1k_uv 1.35, 1.37, 1.38 uV/rtHz, stretch limit 1 uV/rtHz, unmet and listed (CI run).
+   * - DR10
+     - CI time: 93 mixed-signal runs of 400 us come to 26 to 40 minutes.
+     - medium
+     - ``cal`` 300 us, 20 ns bridges, analog-only ``startup``.
+     - CI's wall time, in the README.
+     - 1160 s (19 min) (CI run), over the 30-minute aim: ``cal`` needs the gear method for its comparator decisions.
+   * - DR11
+     - dVSG is far from PTAT at some sizes.
+     - medium
+     - The core's block bench maps dVSG(T); the core runs at L = 8 um, where it rises most.
+     - ``core_char`` block bench; ``tc`` at every corner.
+     - tc_ppm not measured at tt and ss_cold (the bench lost its operating point), 88.6 at ff_hot: pending ppm/C at tt, ss_cold, ff_hot, limit 200 (CI run).
+   * - Case 1
+     - Start-up released at a current that the resistors alone carry, P1 and P2 off.
+     - high
+     - Release on the drop across R1 (P2 conducting); dead-core pull-up; the project's row.
+     - ``startup_false_state`` at every corner.
+     - escaped = 1 at tt, ss_cold, ff_hot (CI run).
+   * - Case 2
+     - The search leaves up to a full step.
+     - high
+     - A half step below the trial in COMPARE, now the tap in P1's branch (R2).
+     - ``cal`` residual; block bench ``decision``.
+     - See R2 and DR2.
+   * - R1
+     - The search ended on six codes; trials read the motion of the trial before.
+     - high
+     - REFRESH four clocks; the bias filter bypassed in WAIT; the comparator's latch gated against its precharge; gear in ``cal``.
+     - In each sample the code against the best one of a code sweep in the same sample; decisions by bit.
+     - The search reached the best code of a code sweep in the same sample, or its neighbour, in all 93 runs: 26, 29 and 25 best at tt, ss_cold, ff_hot; 5, 1 and 9 of the decisions within 2 mV of zero disagree with the half step (verification runs).
+   * - R2
+     - The decision point moved with the corner, and WAIT ended on an unsettled loop.
+     - high
+     - No switched half-step leg: a PTAT tap in P1's branch that in- sees in COMPARE; filter bypass in WAIT.
+     - Block bench ``decision`` at code 32; the search's decisions by bit against the sweep.
+     - Decision point at code 32: 0.08 to 0.29 step at the crossings, -0.04 at two (block bench ``decision``); in the search, kept up to 0.4 step and cleared from 0.2 step at tt (verification runs); offset at the end of WAIT within 0.02 mV of the one after done (scratch ``cal``, tt, sample 1)
+   * - R3
+     - The DAC's worst carry is where the search lands: 0.8 step of DNL.
+     - high
+     - NMOS units of 0.5/20 um (about 3 % each), their reference diode of the same units, fed from the tail's own devices.
+     - The code sweep's steps over 30 samples at every corner.
+     - Major carry 31 to 32: sigma 0.30, 0.32, 0.38 step at tt, ss_cold, ff_hot, against 0.8; mean step 0.80, 0.70, 0.95 mV, range at least 22 mV either way (verification runs).
+   * - R4
+     - Spread with no margin once the offset is fixed: 0.7 to 0.85 %.
+     - high
+     - The mirror, the largest term, from 320 to 720 um2 a device; the breakdown in the note "VREF spread by block".
+     - ``vref_spread`` at tt.
+     - sigma/mean 0.358 %, limit 0.833 % (CI run); breakdown in the note
+   * - R5
+     - VREF overshot to 1.7 V at power-up.
+     - high
+     - VREF held at vss until done; the project's rows on its peak, at power-up and after a brown-out.
+     - ``powerup_peak`` over 30 samples at every corner; ``brownout_peak``.
+     - peak before done at most 9.1 % over 93 runs; after the brown-out at most 100.3 % (CI run).
+   * - R6
+     - A slow ramp calibrated at low supply; supply-good needs its own detector.
+     - high
+     - supply_good: vdd x 11/16 against V(A), on only while the comparator is; WAIT waits for it.
+     - ``make cal-1ms``.
+     - 1 ms ramp: the search starts at about 1.5 V; residual 0.052, 0.040, 0.766 mV at tt, ss_cold, ff_hot (``signoff sim`` with --at tramp=1m, 2026-12-22)
+   * - R7
+     - Supply ripple reaches VREF almost unrejected above 1 kHz.
+     - medium
+     - None in this step: the specification has no row for it.
+     - Supply rejection against frequency at every corner, with the datasheet.
+     - Not run yet: it comes with the datasheet (pending list).
+   * - R8
+     - No wire loads on the schematics, and three cells without junction areas.
+     - medium
+     - Junction areas on every device; marked wire loads on A, B, C, vg, vref, nO, nL, tn and the comparator's inputs; the drawn blocks' come from extraction.
+     - ``loop``, ``cal`` and ``startup`` at every corner with them.
+     - pm_deg 64.1, 66.6, 63.3 deg; startup = 1 in every sample (CI run).

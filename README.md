@@ -8,85 +8,122 @@ calibrated by the macro itself at every power-up (a 6-bit successive-approximati
 current-trim DAC), so that the spread of VREF is set by the core pair, the resistors and the
 mirrors only. It replaces a bipolar bandgap where a sub-microamp budget and a small area matter.
 
-This is the first cut: every block as transistors, the logic in ngspice through d_cosim with
-Verilator, a bench for every transistor row, judged at typical and run at the slow and fast
-corners. Corners and mismatch, the drawn core, the model, the logic's own benches and the flow
-come in the next issues; what is not met or not built is listed in `signoff/pending`.
+The core pair, its resistors and the OTA's input pair are drawn (Magic scripts in `layout/`), and
+their extracted netlists stand in every bench. The rest is schematic, with junction areas and
+marked wire loads. The logic runs in ngspice through d_cosim with Verilator. What is not met or not
+built yet is listed in `signoff/pending`: the model, the logic's own benches and flow, and the
+datasheet, among others.
 
 ## Block diagram
 
 ```
- vdd ──┬──────────────┬───────────────┬─────────── MPb ─► ib ─► bias (nb) ─► OTA tail, loads, DAC ref
-       MP1            MP2             MP3          start-up copies (gates at vg)
-       │A             │B              │vref ──► LDO EA input + 2 pF
-     ┌─┴──┐        ┌──┴──┐            R4 (21 u)
-     P1   R3a      R1    R3b          │
-    (2 u) (61 u)  (10 u) (61 u)      vss       P1, P2: pfet_01v8 10/8 um units, gate and drain
-     │     │       │C     │                    at vss, each in the well of its own source
-    vss   vss      P2    vss                   R: res_xhigh_po units of 100 kohm
-                 (16 u)
-                   │
-                  vss
- B ─► in+ ┐  (in COMPARE in+ moves to A)
- A ─► in- ┴─ OTA: NMOS pair, PMOS load + 6-bit trim DAC + half-step leg, PMOS second stage,
-             Miller C floated in COMPARE ─► oout ─┬─[cls]─► vg (held while open)
-                                                   └─► StrongARM (AC-coupled, own CM) ─► q
+ vdd ──┬─────────────┬──────────────┬──────── MPb ─► ib ─► bias (nb) ─► OTA tail, load, trim reference
+       MP1           MP2            MP3        start-up copies (all gates at vg; MP 12/60 um)
+       │A            │B             │vref ──► LDO EA input + 2 pF   (held at vss until done)
+     ┌─┴──┐       ┌──┴──┐           R4 (21 u)
+    tap   R3a     R1    R3b         │
+     │ap  (61 u) (10 u) (61 u)     vss       P1, P2: pfet_01v8 10/8 um units, gate and drain
+     P1    │      │C     │                   at vss, each in the well of its own source
+    (2 u) vss     P2    vss                  R: res_xhigh_po units of 100 kohm; tap: 0.4 %
+     │           (16 u)                      of R1 in P1's branch (half-step, PTAT)
+    vss           │
+                 vss
+ B ─► in+ ┐  in COMPARE: in+ ─► A, in- ─► ap (half a step below A)
+ A ─► in- ┴─ OTA: NMOS pair, lvt PMOS load + NMOS trim DAC (tn from the tail's own devices),
+             PMOS second stage, Miller C floated in COMPARE ─► oout ─┬─[cls]─► vg (held open)
+                                                                      └─► StrongARM ─► q
  start-up: senses V(B) - V(C) (P2 conducting); pulls vg down and holds the OTA's second stage
            off while the core is dead or in the false state; rdy out
- clk, cal_en, rdy, q ─► cal_sar (d_cosim) ─► trim[5:0], cls, cph, crst, cmp_clk, cmp_en, done
+ supply_good: vdd x 11/16 against V(A), on during the search ─► pgood
+ clk, cal_en, rdy, q, pgood ─► cal_sar (d_cosim) ─► trim[5:0], cls, cph, crst, cmp_clk,
+                                                    cmp_en, fast, done
 ```
 
-Cells (one block a file, `cells/`): vref_pair, vref_res, vref_mirror, startup, ota_inpair, ota,
-trimdac, bias, calsw, comparator (leaf cells, listed in `signoff/drovane.toml`); vref_core,
-ota_cal and drovane (parents, included by the benches); cal_logic (the RTL's d_cosim interface).
-Logic: `rtl/cal_sar.sv`, wrapper `rtl/cal_cosim.sv`. Benches: `benches/` (one plain deck each,
-one fixture: the source ramps in 10 us through 1 kohm, VREF loads the LDO error amplifier's input
-device and 2 pF); block benches in `benches/blocks/`.
+Cells (one block a file, `cells/`): vref_pair, vref_res, ota_inpair (drawn), vref_mirror,
+halfstep, startup, ota, trimdac, bias, calsw, comparator, supply_good (leaf cells, listed in
+`signoff/drovane.toml`); vref_core, ota_cal and drovane (parents, included by the benches);
+cal_logic (the RTL's d_cosim interface). Logic: `rtl/cal_sar.sv`, wrapper `rtl/cal_cosim.sv`.
+Layouts: `layout/CELL.tcl`, each with its own configuration of kind analog (`signoff/CELL.toml`).
+Benches: `benches/` (one plain deck each, one fixture: the source ramps in 10 us through 1 kohm,
+VREF loads the LDO error amplifier's input device and 2 pF); block benches in `benches/blocks/`.
+
+## Calibration
+
+After the start-up releases (rdy), the logic waits 32 clocks at mid-scale with the loop closed;
+for the first 24 it bypasses the OTA's bias filter (`fast`), so that the offset it trims is the
+one left after done. It then waits for pgood. Each of the six bits has a REFRESH of four clocks
+(trial code, loop closed, comparator reset) and a COMPARE of four (loop open and vg held, the OTA's
+inputs on A and the half-step tap, the Miller capacitor floated, two strobes). The bit is kept
+when the OTA output rose. A final REFRESH closes the loop on the result, done rises, the clock and
+the comparator stop, and VREF, held at vss until then, rises once.
 
 ## Results
 
-Run: the CI run of 2026-12-21, `bash .ci/run` on a clean clone of commit 7af0345 (its
-`signoff run signoff/drovane.toml`, schematic netlists; figures from each run's log). Nominal
-runs per corner; "30 samples" are signoff's fixed-seed mismatch runs. Verdict: SIGNOFF OPEN, with
-every failing row on `signoff/pending`.
+Run: `bash .ci/run` on a clean clone of commit 755fd86 with an empty HOME (2026-12-22): SIGNOFF
+OPEN for drovane and vref_res, SIGNOFF PASS for vref_pair and ota_inpair, with every open item on
+`signoff/pending`. The three drawn blocks are extracted in every bench; the other cells are
+schematics with junction areas and marked wire loads. Nominal runs per corner; "30 samples" are
+signoff's fixed-seed mismatch runs. Figures from each run's log.
 
 | row (limit) | tt | ss_cold | ff_hot | met |
 |---|---|---|---|---|
-| VREF after calibration, nominal (about 0.6 V) | 0.5960 V | 0.5996 V | 0.5973 V | - |
-| code reached by the search, nominal | 32 | 34 | 34 | - |
-| offset before calibration, nominal (printed) | +0.31 mV | +1.40 mV | -0.64 mV | - |
-| residual offset after calibration, nominal (at most 1 mV) | 0.54 mV | 0.79 mV | 0.78 mV | yes |
-| residual offset, 30 samples a corner (at most 1 mV, every sample) | worst 2.86 mV, 13 over | worst 1.19 mV, 3 over | worst 2.43 mV, 8 over | no, pending |
-| VREF spread, 30 samples at tt (sigma/mean at most 0.833 %) | 1.004 % | - | - | no, pending |
-| settle from the source at 1.6 V, done and VREF within 1 % (at most 250 us) | 143.7 us (samples up to 145.8) | 137.0 us (151.0) | 136.6 us (141.3) | yes |
-| supply current after done, clock stopped (at most 4 uA at tt) | 1.84 uA | 1.61 uA | 2.23 uA | yes |
-| TC, box 0 to 70 C, code from 27 C held (at most 200; stretch 100 ppm/C) | 99.9 | 118.0 | 69.0 | yes; stretch no at ss_cold |
-| line sensitivity 1.6 to 1.98 V, mid-scale code (at most 3 %/V) | 0.016 %/V | 0.044 %/V | 0.012 %/V | yes |
-| loop phase margin (at least 45 deg) | 73.3 deg | 75.8 deg | 71.6 deg | yes |
-| loop unity-gain frequency, gain margin, DC gain (sign +1: negative feedback) | 35 kHz, 24 dB, 79 dB | 31 kHz, 24 dB, 78 dB | 36 kHz, 25 dB, 76 dB | - |
+| VREF after calibration, nominal (about 0.6 V) | 0.5978 V | 0.5973 V | 0.5964 V | - |
+| code reached by the search, nominal | 33 | 33 | 34 | - |
+| offset before calibration, nominal (printed) | -0.71 mV | -0.42 mV | -1.60 mV | - |
+| residual offset, nominal and 30 samples a corner (at most 1 mV, every sample) | 0.055 mV, worst 0.684 | 0.050 mV, worst 0.608 | 0.178 mV, worst 0.748 | yes |
+| VREF spread, 30 samples at tt (sigma/mean at most 0.833 %) | 0.358 % | - | - | yes |
+| settle from the source at 1.6 V, done and VREF within 1 % (at most 250 us) | 194.1 us (samples up to 195.2) | 198.6 us (201.5) | 189.3 us (189.8) | yes |
+| supply current after done, clock stopped (at most 4 uA at tt) | 2.42 uA | 2.12 uA | 2.98 uA | yes |
+| VREF's peak before done (project's row, at most 110 %, every sample) | 6.3 % | 3.8 % | 9.1 % | yes |
+| brown-out to 0.8 V: recalibrates, residual, peak (project's rows) | 1, 0.052 mV, 100.0 % | 1, 0.041 mV, 100.0 % | 1, 0.178 mV, 100.3 % | yes |
+| TC, box 0 to 70 C, code from 27 C held (at most 200; stretch 100 ppm/C) | not measured | not measured | 88.6 | no, pending |
+| line sensitivity 1.6 to 1.98 V, mid-scale code (at most 3 %/V) | 0.005 %/V | 0.042 %/V | 0.052 %/V | yes |
+| loop phase margin (at least 45 deg) | 64.1 deg | 66.6 deg | 63.3 deg | yes |
+| loop gain margin, DC gain (positive: negative feedback) | 24.4 dB, 74.1 dB | 24.0 dB, 73.5 dB | 25.0 dB, 68.7 dB | - |
 | start-up, 10 us and 1 ms ramps, 10 samples each (1 every sample) | 1 | 1 | 1 | yes |
 | start from the false state of the plan's second review (project's row) | 1 | 1 | 1 | yes |
-| output noise at 1 kHz (stretch: at most 1 uV/rtHz) | 1.31 | 1.34 | 1.33 | stretch no |
+| output noise at 1 kHz (stretch: at most 1 uV/rtHz) | 1.35 | 1.37 | 1.38 | stretch no |
 | model against the transistors; logic bench; reset test; flow | - | - | - | not built, pending |
 
-Every `cal` run (3 nominal, 90 samples) printed core_ok = 1 after done. The power-up and search at
+Every `cal` run (93) printed core_ok = 1 after done. The planted circuit fault (the output-side
+Miller plate switch on the wrong phase) fails the loop's phase margin, and the planted layout
+fault (the input quad's lower row wired like its upper row) fails LVS; both were caught in this
+run. `tc` lost its operating point at 0 C at tt and ran away at ss_cold (pending list).
+
+The search reaches the best code of a sweep of every code in the same sample, or its neighbour,
+in every sample at every corner (note "Search against the best code"). The power-up and search at
 tt, as `make plots` draws it (`docs/plots/cal_tt.png`, from `signoff sim` of the same bench):
 
 ![power-up and calibration at tt](docs/plots/cal_tt.png)
 
-Known defects, listed on the pending list: VREF overshoots to about 1.7 V for some 20 us at
-power-up before done; the search's decisions at small offsets are biased (residual over 1 mV in
-24 of 90 samples); the trim DAC's units were shrunk so that their reference settles within WAIT,
-at a cost in matching.
+The drawn blocks, each signed off on its own (DRC in KLayout and Magic, LVS, extraction and one
+row on the block alone):
+
+| block | area | row on the block | figure | configuration |
+|---|---|---|---|---|
+| vref_pair | 6,487 um2 | sigma of dVSG, 30 samples at tt, at most 0.5 mV | 0.451 mV, met | signoff/vref_pair.toml |
+| vref_res | 24,756 um2 | sigma/mean of the network's VREF, 30 samples at tt, at most 0.1 % | 0.129 %, unmet, pending | signoff/vref_res.toml |
+| ota_inpair | 906 um2 | sigma of the pair's offset, 30 samples at tt, at most 0.8 mV | 0.754 mV, met | signoff/ota_inpair.toml |
+
+![vref_pair](docs/plots/vref_pair_layout.png) ![vref_res](docs/plots/vref_res_layout.png) ![ota_inpair](docs/plots/ota_inpair_layout.png)
+
+Records too long for CI, from `signoff sim signoff/drovane.toml cal --at tramp=1m` at each corner,
+the commands of `make cal-1ms` (2026-12-22, the circuit of the CI run): on a 1 ms supply ramp the supply
+detector holds the search until the pin reaches about 1.5 V, and the calibration ends on code 33, 33 and 33 with residuals of 0.052, 0.040 and 0.766 mV at tt, ss_cold and ff_hot, VREF within 1 % 126, 89 and 205 us after the source passed 1.6 V, and VREF's peak before done at most 1.9 %.
 
 ## Commands
 
-    make          # build the logic (Verilator through ngspice's vlnggen), then the main job:
-                  # the whole power-up and calibration at typical, one run (signoff sim ... cal)
-    make check    # what CI runs: build, `signoff run` on each configuration in signoff/, print
-                  # signoff/pending; fails on SIGNOFF FAIL or ERROR
-    make block BENCH=core_char CORNER=tt    # one block bench (benches/blocks/blocks.toml)
+    make          # build the logic (Verilator through ngspice's vlnggen), the layouts and the
+                  # resistor array's merged extraction, then the main job: the whole power-up and
+                  # calibration at typical, one run (signoff sim ... cal)
+    make check    # what CI runs: build, the scripts' tests, `signoff run` on each configuration
+                  # in signoff/, print signoff/pending; fails on SIGNOFF FAIL or ERROR
+    make cal-1ms  # the calibration on a 1 ms supply ramp at every corner (build/records/)
+    make block BENCH=sweep CORNER=tt    # one block bench (benches/blocks/blocks.toml)
     make plots    # docs/plots/cal_tt.png from scripts/plot_cal.py (needs matplotlib)
+    signoff sim benches/crossings.toml loop --corner ff_hot_low    # a crossing of the corners
+    python3 scripts/search_table.py CAL_RUNS SWEEP_RUNS   # search against the best code
+    python3 scripts/plot_layout.py build/gds/CELL.gds docs/plots/CELL_layout.png
 
 `signoff` is a tool that the project needs: the machine's tested sign-off command (`signoff
 help`). It runs the project's benches at the corners and over the mismatch samples that the locked
@@ -94,16 +131,12 @@ limits name, and holds each figure to the specification. Its last line is the ve
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list
 (`signoff/pending`), which CI prints.
 
-CI (`.ci/run`) installs what it uses and runs `make check`. Its wall time on this 8-core machine was 2117 s (35 min, over the 30-minute aim), in the CI
-run above. The slowest bench is `cal`: 93 runs of the whole macro with the logic (3 nominal, 90
-samples), 110 s a run on average (142 s at most), 10,242 s of the 14,029 s of simulation; then
-`tc` (three runs of 293 s on average: a 300 us calibration of a netlist that holds two copies of
-the macro, then 45 operating points) and `startup` (60 runs of 46 s on average, but one 1 ms
-sample at ff_hot took 505 s and set the end of the run). Times are from the run folders' file
-times of that CI run. A second CI run, on a clean clone of commit ca0e361 (only comments, notes
-and pending reasons changed since 7af0345), gave the same figures in 1927 s.
+CI (`.ci/run`) installs what it uses and runs `make check`. Its wall time on this 8-core machine was 1160 s (19 min), in the CI
+run above; the 93 `cal` runs of the whole macro take most of it.
 
 ## Documents
 
-`docs/review.md`: the review table (each finding of the plan's reviews, its test, result and run).
-`docs/notes/`: one note a design failure met, with its cause and fix.
+`doc/design_review.rst`: the review table (each finding of the plan's reviews and of the first
+cut's review, its failing case, fix, test, result and run). `docs/notes/`: one note a design
+failure met, with its cause and fix, and the notes "Search against the best code", "VREF spread
+by block" and "Crossings of the corners".

@@ -13,5 +13,5 @@ settled at -0.54 mV by 80 us.
 
 Fix: a switch across the filter's resistor, closed while the logic's `fast` output is high (the
 first 24 clocks of WAIT). The filter then starts from nb's settled level, and the search sees
-the offset that holds after done. At tt the offset at the end of WAIT then matched the one after
-done within 0.02 mV (scratch run of `cal` at tt, 2026-12-22).
+the offset that holds after done. In sample 1 at tt the offset at the end of WAIT was then
+within 0.02 mV of the one after done (scratch run of `cal`, 2026-12-22).
