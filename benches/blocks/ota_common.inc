@@ -1,5 +1,5 @@
 * Shared fixture of the OTA block benches (included by each ota_*.sp deck).
-* Stand-in for the lead's core until cells/vref_core.spice exists (brief): node A held at the
+* Stand-in for the core (vref_core): node A held at the
 * corner's common mode through 200 kohm and 4 pF; V(B) = V(A) - 1.2 (V(vg) - vg0) through a
 * 200 kHz pole at 1 Mohm and 0.8 pF; vg loaded by 8 pF of mirror gates; ib a copy of the core
 * current into the bias cell that falls as vg rises (6 /V, an estimate of MPb's gm / I).

@@ -1,4 +1,4 @@
-* Shared fixture of the OTA block benches with the lead's real core (vref_core: pair, resistors,
+* Shared fixture of the OTA block benches with the real core (vref_core: pair, resistors,
 * mirror with MPb, start-up). vref is loaded as in every bench: the LDO error amplifier's input
 * device and 2 pF (the project's fixture subcircuit, here with a settled supply).
 Vdd vdd 0 {vdd}
