@@ -56,32 +56,26 @@ if t_done > 0
     alter @vt$b[dc] = $&vbit
   end
   echo "code = $&code"
-  * results are kept in shell variables: each operating point opens a new plot. Each point goes
-  * by gmin stepping (noopiter), and a point that fails its check is taken again 0.05 and 0.1 C
-  * away: plain Newton landed on false points (VREF at -44.9 kV at 27 C, 1.5 V at 50 C, ss_cold),
-  * and gmin stepping still did at one temperature out of nine (docs/notes/
-  * line-dc-sweep-false-point.md). A point that fails all five tries voids the figure.
-  option noopiter
+  * Each temperature is a power-up of the analog copy from rest, 250 us long, with the code
+  * held: its operating points alone did not converge at 0 C at tt and ran away at ss_cold. Results
+  * are kept in shell variables, since each run opens a new plot. A point where the core does not
+  * conduct or VREF lies outside 0.1 to 1.2 V voids the figure.
   set ok = 1
   set vmax = 0
   set vmin = 10
   set v27 = 0
   foreach tk 0 10 20 27 30 40 50 60 70
     set got = 0
-    foreach dt 0 0.05 -0.05 0.1 -0.1
-      if $got = 0
-        let tnow = $tk + $dt
-        option temp = $&tnow
-        op
-        let dbc = v(b) - v(xdut.xcore.c)
-        let vr = v(vref2)
-        if dbc > 0.06
-          if vr > 0.1
-            if vr < 1.2
-              set got = 1
-              set vnow = "$&vr"
-            end
-          end
+    option temp = $tk
+    tran 0.5u 250u uic
+    let dbc = v(b) - v(xdut.xcore.c)
+    meas tran bcx avg dbc from = 240u to = 250u
+    meas tran vr avg v(vref2) from = 240u to = 250u
+    if bcx > 0.06
+      if vr > 0.1
+        if vr < 1.2
+          set got = 1
+          set vnow = "$&vr"
         end
       end
     end

@@ -76,7 +76,7 @@ signoff's fixed-seed mismatch runs. Figures from each run's log.
 | supply current after done, clock stopped (at most 4 uA at tt) | 2.42 uA | 2.12 uA | 2.98 uA | yes |
 | VREF's peak before done (project's row, at most 110 %, every sample) | 6.3 % | 3.8 % | 9.1 % | yes |
 | brown-out to 0.8 V: recalibrates, residual, peak (project's rows) | 1, 0.052 mV, 100.0 % | 1, 0.041 mV, 100.0 % | 1, 0.178 mV, 100.3 % | yes |
-| TC, box 0 to 70 C, code from 27 C held (at most 200; stretch 100 ppm/C) | not measured | not measured | 88.6 | no, pending |
+| TC, box 0 to 70 C, code from 27 C held (at most 200; stretch 100 ppm/C) | 86.6 | 120.0 | 88.6 | yes; stretch no at ss_cold |
 | line sensitivity 1.6 to 1.98 V, mid-scale code (at most 3 %/V) | 0.005 %/V | 0.042 %/V | 0.052 %/V | yes |
 | loop phase margin (at least 45 deg) | 64.1 deg | 66.6 deg | 63.3 deg | yes |
 | loop gain margin, DC gain (positive: negative feedback) | 24.4 dB, 74.1 dB | 24.0 dB, 73.5 dB | 25.0 dB, 68.7 dB | - |
@@ -88,7 +88,9 @@ signoff's fixed-seed mismatch runs. Figures from each run's log.
 Every `cal` run (93) printed core_ok = 1 after done. The planted circuit fault (the output-side
 Miller plate switch on the wrong phase) fails the loop's phase margin, and the planted layout
 fault (the input quad's lower row wired like its upper row) fails LVS; both were caught in this
-run. `tc` lost its operating point at 0 C at tt and ran away at ss_cold (pending list).
+run. The TC figures are from `signoff sim` of `tc` at the three corners on commit 755fd86 with
+`tc`'s operating points replaced by a power-up of the analog copy at each temperature (2026-12-22):
+that run's own `tc` lost its operating point at 0 C at tt and ran away at ss_cold.
 
 The search reaches the best code of a sweep of every code in the same sample, or its neighbour,
 in every sample at every corner (note "Search against the best code"). The power-up and search at
