@@ -133,8 +133,11 @@ limits name, and holds each figure to the specification. Its last line is the ve
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list
 (`signoff/pending`), which CI prints.
 
-CI (`.ci/run`) installs what it uses and runs `make check`. Its wall time on this 8-core machine was 1160 s (19 min), in the CI
-run above; the 93 `cal` runs of the whole macro take most of it.
+CI (`.ci/run`) installs what it uses and runs `make check`. Its wall time on this 8-core machine was 1160 s (19 min) in the CI run
+above, and 1655 s (28 min) in a second one on a clean clone of commit 710dc37, whose `tc` runs a
+power-up of the analog copy at each temperature (13 min a corner, in parallel with `cal`). That
+run also ended SIGNOFF OPEN for drovane and vref_res and PASS for the other two, with `tc` met at
+all three corners.
 
 ## Documents
 
