@@ -1,12 +1,12 @@
 Drovane line: VREF against the supply, 1.6 to 1.98 V, at the corner's temperature, mid-scale code
 * A slow transient of the source, not a DC sweep: a DC sweep of this self-biased core landed on a
-* false point (vg at -0.39 V, core off) at one supply step out of twenty (docs/notes/
-* line-dc-sweep-false-point.md). The source ramps to 1.6 V in 10 us and rests there until
+* false point (vg at -0.39 V, core off) at one supply step out of twenty (note "A DC sweep of the
+* supply found a false operating point"). The source ramps to 1.6 V in 10 us and rests there until
 * 300 us (the power-up's slow tails settle: with a rest of 150 us the figure read 0.19 %/V at tt
 * against 0.04 %/V), then rises to 1.98 V over 200 us (1.9 V/ms: quasi-static against the loop's
-* tens of kHz) and rests until 600 us. The pin sits 1 kohm x Idd below the source. The figure is printed
-* only when the core conducts at both ends (the drop across R1 over 60 mV).
-* sens_pct_per_v = |VREF(1.98) - VREF(1.6)| / (mean VREF x 0.38 V) x 100.
+* tens of kHz) and rests until 600 us. The pin sits 1 kohm x Idd below the source. The figure is
+* printed only when the core conducts at both ends (the drop across R1 over 60 mV). sens_pct_per_v =
+* |VREF(1.98) - VREF(1.6)| / (mean VREF x 0.38 V) x 100.
 .include fixture.spice
 .include ../cells/drovane.spice
 .param tr = 10u

@@ -18,13 +18,13 @@ XGC_PA clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd
 XGC_PB clkb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XGC_NA clkb clk gcn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XGC_NB gcn en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* clki drives the tail and the four precharge pfets. What a strobe switches is slowed (L = 0.5 to
-* 1 um; the first cut had a 2/0.15 tail and drivers): the macro's supply comes through 1 kohm, and
-* in the whole-macro cal at ff_hot the pin dipped by 30 to 50 mV for some 10 ns at each strobe, and
-* vg, held on the mirror gates and coupled to vdd through them, followed. The slower path did not
-* remove those dips (they come at the cls and cph edges too), and it did not mend the search at
-* ff_hot; what did was the replica switch in calsw (docs/notes/comparator-supply-spikes.md). The
-* block bench still decides every case right, in 2 to 5 ns; a decision has 1 us.
+* clki drives the tail and the four precharge pfets. What a strobe switches is slowed (L = 0.5 to 1
+* um; the first cut had a 2/0.15 tail and drivers): the macro's supply comes through 1 kohm, and in
+* the whole-macro cal at ff_hot the pin dipped by 30 to 50 mV for some 10 ns at each strobe, and vg,
+* held on the mirror gates and coupled to vdd through them, followed. The slower path did not remove
+* those dips (they come at the cls and cph edges too), and it did not mend the search at ff_hot;
+* what did was the replica switch in calsw (note "Supply dips at the strobes and at the switch
+* edges"). The block bench still decides every case right, in 2 to 5 ns; a decision has 1 us.
 XCK_N clki clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCK_P clki clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -60,12 +60,12 @@ XSW_S inp crst inn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1
 * ---- static preamplifier: isolates the floating inputs from the StrongARM's kickback ----
 * Without it the StrongARM pair's channel charge, formed at each strobe, kicked the floating inputs
 * by about 44 mV common mode; through the unequal impedances of in (OTA output) and ref (vg) that
-* became a differential error of about +12 mV with 0.25 pF on in and 3 pF on ref at tt
-* (docs/notes/comparator-kickback.md). This pair stays on throughout en = 1, so its gate charge
-* does not step at the strobe: with the same loads the offset moved by at most 0.5 mV, and the
-* peak charge drawn through ref at a strobe fell from 14 to 0.6 fC at ff_hot.
-* tail: a copy of the cm stack's lower diode (same 0.42 / 15, gate at cm), so it carries about
-* the stack's current, only while en = 1 (cm falls to vss with en = 0)
+* became a differential error of about +12 mV with 0.25 pF on in and 3 pF on ref at tt (note
+* "comparator: kickback through unequal source impedances"). This pair stays on throughout en = 1,
+* so its gate charge does not step at the strobe: with the same loads the offset moved by at most
+* 0.5 mV, and the peak charge drawn through ref at a strobe fell from 14 to 0.6 fC at ff_hot. tail:
+* a copy of the cm stack's lower diode (same 0.42 / 15, gate at cm), so it carries about the stack's
+* current, only while en = 1 (cm falls to vss with en = 0)
 XPT ps cm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * input pair: 4 / 1 um = 4 um2 each; kit Vth mismatch 3.356 mV um gives 2.4 mV for the pair;
 * separate instances. With the loads and the latch pair: offset sigma 3.4 mV at in over 10
@@ -100,8 +100,9 @@ XR4 x2 clki vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 p
 
 * ---- output buffers: equal inverters on om and op ----
 * Both see vdd before every decision, so om and op carry equal, state-independent loads; the SR
-* latch's state would otherwise load om and op unequally and add memory (an SR latch of NAND
-* gates straight on om / op favoured the last decision: docs/notes/comparator-latch-memory.md).
+* latch's state would otherwise load om and op unequally and add memory (an SR latch of NAND gates
+* straight on om / op favoured the last decision: note "comparator: SR latch of NAND gates straight
+* on the StrongARM outputs gave memory").
 XBO_N so om vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XBO_P so om vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XBP_N ro op vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -18,8 +18,9 @@ XMU1a mu1_1 vg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1
 XMU1b mu1_2 vg mu1_1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMU1c mu1_3 vg mu1_2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMU1d nd vg mu1_3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* NMOS diode and tail (5 units): 0.5 / 20 um each, weak inversion at about 8 nA (W = 0.42 um at
-* L = 20 um stops ngspice at ss: a BSIM parameter check fails; docs/notes/kit-w042-l20-ss.md)
+* NMOS diode and tail (5 units): 0.5 / 20 um each, weak inversion at about 8 nA (W = 0.42 um at L =
+* 20 um stops ngspice at ss: a BSIM parameter check fails; note "pfet_01v8 and nfet_01v8 at W = 0.42
+* um, L = 20 um stop ngspice at ss")
 XMNd  nd   nd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMNt1 tail nd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMNt2 tail nd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -47,12 +48,12 @@ XMU5b mu5_2 vg mu5_1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd
 XMU5c mu5_3 vg mu5_2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMU5d u5b vg mu5_3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMH   st  rdy u5b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* Dead-core pull-up: 0.5/160 um (eight 20 um devices in series), gate at A. All the other
-* currents here are copies of the core current and vanish with it, so without this a core that
-* collapsed with st low would stay dead (docs/notes/startup-dead-lock.md). Half of what a
-* four-device stack measured: with the core dead (A = 0) about 40 to 120 nA over the corners, with
-* A at 0.53 V (the false state) 2 to 35 nA, at the operating point (A = VSG of P1) about 1 pA at
-* ss_cold, 0.1 nA at tt and 5 nA at ff_hot, under the detector's 40 nA tail.
+* Dead-core pull-up: 0.5/160 um (eight 20 um devices in series), gate at A. All the other currents
+* here are copies of the core current and vanish with it, so without this a core that collapsed with
+* st low would stay dead (note "The start-up could lock in a dead core"). Half of what a four-device
+* stack measured: with the core dead (A = 0) about 40 to 120 nA over the corners, with A at 0.53 V
+* (the false state) 2 to 35 nA, at the operating point (A = VSG of P1) about 1 pA at ss_cold, 0.1 nA
+* at tt and 5 nA at ff_hot, under the detector's 40 nA tail.
 XMUA1 ua_1 a vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMUA2 ua_2 a ua_1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMUA3 ua_3 a ua_2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -66,11 +67,11 @@ XCst  st  vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * The pull on vg: 0.42/2 um, some 10 uA at full gate drive, enough for mirror gates alone, since
 * the kick below holds the OTA's second stage off meanwhile
 XMNst vg   st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* The kick: while rdy is low, pull the OTA's first-stage output (kick = nO) to vdd, which turns
-* its PMOS second stage off, so that the OTA's output does not hold vg up against MN_st. Without
-* it the power-up OTA state (nO low, second stage on) fought MN_st through the cls switch for
-* 100 us with 50 to 190 uA from the supply (docs/notes/startup-fights-ota.md). Off (rdy high): a
-* pA-level leak into nO, against nA of first-stage current.
+* The kick: while rdy is low, pull the OTA's first-stage output (kick = nO) to vdd, which turns its
+* PMOS second stage off, so that the OTA's output does not hold vg up against MN_st. Without it the
+* power-up OTA state (nO low, second stage on) fought MN_st through the cls switch for 100 us with
+* 50 to 190 uA from the supply (note "The start-up fought the OTA for 100 us at power-up"). Off (rdy
+* high): a pA-level leak into nO, against nA of first-stage current.
 XMK   kick rdy vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * rdy = not st: a slow inverter (L = 1 um) that sits at a rail once st has settled
 XMIp  rdy  st vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42

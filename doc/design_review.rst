@@ -113,13 +113,13 @@ or a figure moves with the corner, *low* otherwise.
      - high
      - REFRESH four clocks; the bias filter bypassed in WAIT; the comparator's latch gated against its precharge; gear in ``cal``.
      - In each sample the code against the best one of a code sweep in the same sample; decisions by bit.
-     - The search reached the best code of a code sweep in the same sample, or its neighbour, in all 93 runs: 26, 29 and 25 best at tt, ss_cold, ff_hot; 5, 1 and 9 of the decisions within 2 mV of zero disagree with the half step (verification runs).
+     - The search reached the best code of a code sweep in the same sample, or its neighbour, in all 93 runs: 26, 29 and 25 best at tt, ss_cold, ff_hot; 5, 1 and 9 of the decisions within 2 mV of zero disagree with the half step (verification runs). The loop is not settled at the end of REFRESH: before the trials of bits 1 and 0, V(B) - V(A) lies -5.3 to +2.7 mV from the settled offset at the same code (scratch ``cal`` at tt over the 31 runs; note "REFRESH ends on a loop that has not settled"). Not mended: a longer REFRESH puts settle near 250 us.
    * - R2
      - The decision point moved with the corner, and WAIT ended on an unsettled loop.
      - high
      - No switched half-step leg: a PTAT tap in P1's branch that in- sees in COMPARE; filter bypass in WAIT.
-     - Block bench ``decision`` at code 32; the search's decisions by bit against the sweep.
-     - Decision point at code 32: 0.08 to 0.29 step at the crossings, -0.04 at two (block bench ``decision``); in the search, kept up to 0.4 step and cleared from 0.2 step at tt (verification runs); offset at the end of WAIT within 0.02 mV of the one after done (scratch ``cal``, tt, sample 1)
+     - The search's decisions against a code sweep in the same sample (``scripts/search_table.py``), at every corner over 30 samples; the offset at code 32 at the end of WAIT against the settled one; block bench ``decision`` at code 32.
+     - Unmet at two corners: the decisions split at 0.40, 0.63 and 0.68 step at tt, ss_cold, ff_hot (4, 0 and 3 on the wrong side; verification runs), against 0.5 plus or minus 0.1; the end of WAIT lies +0.12 to +0.14 mV from the settled offset at code 32 (scratch ``cal`` at tt, 31 runs), against 0.1 mV. The block bench's staircase drifts by some 0.17 mV a cycle, so its point does not read the search's (note "REFRESH ends on a loop that has not settled"). The residual row is met at every corner.
    * - R3
      - The DAC's worst carry is where the search lands: 0.8 step of DNL.
      - high

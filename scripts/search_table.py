@@ -10,9 +10,10 @@ and for the code-sweep block bench (`sweep`) at one corner and one draw of sampl
 run, named alike in both, each with its run.log. For every run it prints the code that the search
 reached, the code with the smallest closed-loop offset in the sweep and both offsets, then each
 bit's decision against the offset at its trial code, for trials within 2 mV of zero (the rest
-are not close calls), and a count by bit of the decisions that disagree with the half step (a bit
-should be kept when the offset at its trial is under half the sample's mean step). It exits non-zero on a missing folder, a run missing from either side, or
-a log without its figures.
+are not close calls), a count by bit of the decisions that disagree with the half step (a bit
+should be kept when the offset at its trial is under half the sample's mean step), and the
+decision point that splits those decisions best. It exits non-zero on a missing folder, a run
+missing from either side, a log without its figures, or no close decision of either kind.
 """
 import pathlib
 import re
@@ -93,6 +94,31 @@ def main(argv):
     print("|---|---|---|")
     for bit, near, wrong in by_bit(decisions):
         print(f"| {bit} | {near} | {wrong} |")
+    try:
+        point, wrong, kept, cleared = decision_point(decisions)
+    except ValueError as err:
+        sys.exit(f"search_table: {err}")
+    print()
+    print(f"decision point {point:.2f} step ({wrong} decisions on the wrong side of it); "
+          f"highest kept {kept:.2f}, lowest cleared {cleared:.2f} step")
+
+
+def decision_point(decisions):
+    """(point, disagreements, highest kept, lowest cleared), in steps, of the decisions within
+    NEAR_MV: the point lies midway between the lowest and the highest threshold (a bit kept below
+    it) that leave the fewest decisions on the wrong side."""
+    near = sorted((d[3] / d[5], bool(d[4])) for d in decisions if abs(d[3]) < NEAR_MV)
+    kept = [x for x, k in near if k]
+    cleared = [x for x, k in near if not k]
+    if not kept or not cleared:
+        raise ValueError("no kept and cleared decisions near zero")
+    edges = sorted({x for x, _ in near})
+    cuts = [edges[0] - 1.0] + [(a + b) / 2 for a, b in zip(edges, edges[1:])] + [edges[-1] + 1.0]
+    def wrong(t):
+        return sum(1 for x in kept if x >= t) + sum(1 for x in cleared if x < t)
+    least = min(wrong(t) for t in cuts)
+    best = [t for t in cuts if wrong(t) == least]
+    return (best[0] + best[-1]) / 2, least, max(kept), min(cleared)
 
 
 def by_bit(decisions):

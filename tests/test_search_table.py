@@ -37,6 +37,22 @@ class SearchTable(unittest.TestCase):
         self.assertEqual(search_table.by_bit(decisions)[-1], (0, 3, 1))
         self.assertEqual(search_table.by_bit(decisions)[0], (5, 0, 0))
 
+    def test_decision_point_known_answer(self):
+        # step 2 mV: kept at 0.1, 0.3 and 0.8 step, cleared at 0.6 and 0.9; a threshold of 0.45
+        # or 0.85 step leaves one decision on the wrong side, so the point is 0.65
+        decisions = [("a", 0, 33, 0.2, 1, 2.0), ("b", 0, 33, 0.6, 1, 2.0),
+                     ("c", 1, 34, 1.2, 0, 2.0), ("d", 1, 34, 1.8, 0, 2.0),
+                     ("e", 2, 36, 1.6, 1, 2.0), ("f", 2, 36, -3.0, 0, 2.0)]
+        point, wrong, kept, cleared = search_table.decision_point(decisions)
+        self.assertAlmostEqual(point, 0.65)
+        self.assertEqual(wrong, 1)
+        self.assertAlmostEqual(kept, 0.8)
+        self.assertAlmostEqual(cleared, 0.6)
+
+    def test_decision_point_needs_both_kinds(self):
+        with self.assertRaises(ValueError):
+            search_table.decision_point([("a", 0, 33, 0.2, 1, 1.0), ("b", 0, 33, -0.4, 1, 1.0)])
+
     def test_trials_of_a_code(self):
         self.assertEqual(search_table.trials(33),
                          [(5, 32, 1), (4, 48, 0), (3, 40, 0), (2, 36, 0), (1, 34, 0), (0, 33, 1)])

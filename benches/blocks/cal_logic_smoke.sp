@@ -3,7 +3,7 @@ Drovane cal_logic smoke: the SAR sequence in d_cosim against a behavioural OTA a
 * The calibration logic (cells/cal_logic.spice, build/cal_cosim.so) with a
 * behavioural stand-in for the OTA and the StrongARM: cmp = 1 when the trim code
 * read from the pins lies below c0 + 0.5 (c0: the real-valued code that cancels
-* the offset; + 0.5: the half-step leg, on with cph), latched on the rising edge
+* the offset; + 0.5: the half step below each trial), latched on the rising edge
 * of cmp_clk as the comparator's SR latch holds it. The search must end at
 * round(c0).
 *
@@ -13,15 +13,15 @@ Drovane cal_logic smoke: the SAR sequence in d_cosim against a behavioural OTA a
 *      rst_n falls again at 100 us, in the search (bit 5): the outputs must
 *      return to the reset state at once (checked at 101 us).
 *   2. rst_n rises at 104 us: a whole calibration, cal_en = 1.
-*   3. rst_n falls at 245 us, after done with the clock gated off (checked at
-*      246 us), cal_en falls at 247 us, rst_n rises at 250 us: done after WAIT
+*   3. rst_n falls at 290 us, after done with the clock gated off (checked at
+*      291 us), cal_en falls at 292 us, rst_n rises at 295 us: done after WAIT
 *      with the code at 32 and no search.
 *
 * Figures (t_done counts from rst_n crossing vdd/2 to done crossing vdd/2):
 *   code, t_done_us, failures              segments 1 and 2 (cal_en = 1)
 *   code_off, t_done_off_us, failures_off  segment 3 (cal_en = 0)
 * failures counts the wrong things: final code; done rising other than once;
-* done more than 2 us from 131 us (67 us without search) after rst_n (66 clocks,
+* done more than 2 us from 167 us (67 us without search) after rst_n (84 clocks,
 * 34 without search, from the first clock edge after rst_n, which comes 1 us
 * after it here); strobe count; cph count; the reset state after rst_n falls;
 * any output moving after done; and over the whole run: cls and cph high
@@ -36,9 +36,10 @@ Drovane cal_logic smoke: the SAR sequence in d_cosim against a behavioural OTA a
 Vsup vdd 0 PWL(0 0 10u {vdd})
 Vclk clk 0 PULSE(0 {vdd} 1u 20n 20n 980n 2u)
 Vrst rst_n 0 PWL(0 0 20u 0 20.02u {vdd} 100u {vdd} 100.02u 0 104u 0 104.02u {vdd}
-+ 245u {vdd} 245.02u 0 250u 0 250.02u {vdd})
-Vcal cal_en 0 PWL(0 {vdd} 247u {vdd} 247.02u 0)
++ 290u {vdd} 290.02u 0 295u 0 295.02u {vdd})
+Vcal cal_en 0 PWL(0 {vdd} 292u {vdd} 292.02u 0)
 
+* pgood tied to the supply: the supply is good from the start
 Xlogic clk rst_n cal_en cmp vdd t5 t4 t3 t2 t1 t0 cls cph crst cmp_clk cmp_en done fast vdd 0 cal_logic
 
 * ---- behavioural OTA and comparator
@@ -63,7 +64,7 @@ Bcmp cmp 0 V = v(vdd)*v(a_q)
 
 .control
 let c0 = 41.3
-tran 50n 330u
+tran 50n 400u
 
 * digital levels at vdd/2
 let th  = 0.5*v(vdd)
@@ -77,7 +78,7 @@ let ce  = v(cmp_en) gt th
 let cm  = v(cmp) gt th
 let cod = 32*(v(t5) gt th) + 16*(v(t4) gt th) + 8*(v(t3) gt th) + 4*(v(t2) gt th)
 let cod = cod + 2*(v(t1) gt th) + (v(t0) gt th)
-* one word of all outputs; the reset state (cls = 1, code 32, the rest 0) is 2049
+* one word of all outputs; the reset state (cls = 1, crst = 1, code 32, the rest 0) is 2053
 let w   = cl + 2*cp + 4*cr + 8*ck + 16*ce + 32*dn + 64*cod
 let n   = length(time)
 
@@ -87,7 +88,7 @@ let ov_crst = vecmax(cr*cp)
 let stb_out = vecmax(ck*(1-cp))
 let en_done = vecmax(ce*dn)
 
-* per segment: 1 up to 100 us, 2 up to 245 us, 3 after
+* per segment: 1 up to 100 us, 2 up to 290 us, 3 after
 let nd   = vector(4)*0
 let nk   = vector(4)*0
 let np   = vector(4)*0
@@ -96,8 +97,8 @@ let tdn  = vector(4)*0 - 1
 let trs  = vector(4)*0 - 1
 let ens  = vector(4)*0
 let w101 = -1
-let w246 = -1
-let c244 = -1
+let w291 = -1
+let c289 = -1
 let i = 1
 echo "seq    t_us   cls cph crst cmp_clk cmp_en done code cmp"
 while i < n
@@ -105,7 +106,7 @@ while i < n
   if time[i] > 100u
     let s = 2
   end
-  if time[i] > 245u
+  if time[i] > 290u
     let s = 3
   end
   if w101 < 0
@@ -113,14 +114,14 @@ while i < n
       let w101 = w[i]
     end
   end
-  if c244 < 0
-    if time[i] >= 244u
-      let c244 = cod[i]
+  if c289 < 0
+    if time[i] >= 289u
+      let c289 = cod[i]
     end
   end
-  if w246 < 0
-    if time[i] >= 246u
-      let w246 = w[i]
+  if w291 < 0
+    if time[i] >= 291u
+      let w291 = w[i]
     end
   end
   if rs[i] > rs[i-1]
@@ -181,10 +182,10 @@ let fail = fw
 if nd[1] <> 0
   let fail = fail + 1
 end
-if w101 <> 2049
+if w101 <> 2053
   let fail = fail + 1
 end
-let code = c244
+let code = c289
 let tdone = -1
 if tdn[2] > 0
   if trs[2] > 0
@@ -194,7 +195,7 @@ end
 if tdone < 0
   let fail = fail + 1
 else
-  if abs(tdone - 131) > 2
+  if abs(tdone - 167) > 2
     let fail = fail + 1
   end
 end
@@ -216,7 +217,7 @@ end
 
 * segment 3: cal_en = 0 after a brown-out that came after done
 let failoff = 0
-if w246 <> 2049
+if w291 <> 2053
   let failoff = failoff + 1
 end
 let codeoff = cod[n-1]
@@ -260,9 +261,9 @@ let k3 = nk[3]
 let p2 = np[2]
 let p3 = np[3]
 echo "checks: overlap cls.cph $&ov_cls, crst.cph $&ov_crst, strobe outside cph $&stb_out, cmp_en with done $&en_done"
-echo "checks: segment 1 done edges $&s1, state word at 101 us $&w101 (reset 2049)"
+echo "checks: segment 1 done edges $&s1, state word at 101 us $&w101 (reset 2053)"
 echo "checks: segment 2 done edges $&s2, strobes $&k2, cph pulses $&p2"
-echo "checks: segment 3 done edges $&s3, strobes $&k3, cph pulses $&p3, state word at 246 us $&w246"
+echo "checks: segment 3 done edges $&s3, strobes $&k3, cph pulses $&p3, state word at 291 us $&w291"
 echo "code = $&code"
 echo "t_done_us = $&tdone"
 echo "failures = $&fail"

@@ -61,8 +61,9 @@ XC in ref crst clk en q vdd 0 comparator
 * q drives one logic input of the calibration logic: wire load
 Cq q 0 5f
 
-* The decision takes about a nanosecond after a 20 ns clock edge: with the default trapezoidal
-* rule and trtol ngspice stepped across it in one step and rang (docs/notes/comparator-bench-timestep.md).
+* The decision takes about a nanosecond after a 20 ns clock edge: with the default trapezoidal rule
+* and trtol ngspice stepped across it in one step and rang (note "comparator: the bench's default
+* integration stepped across the decision").
 .options method=gear reltol=1e-4 trtol=1
 
 .control

@@ -7,8 +7,9 @@ Drovane decision point: where COMPARE flips against a known input offset, at cod
 * repeated at code 32 with the logic's timing. In closed loop V(B) - V(A) = u, the offset that
 * the search sees, with u = u0 + vx. The first two runs take u0 at codes 33 and 32 (vx = 0); the
 * third steps u by 0.05 mV a cycle, and the decision point thr_mv is the u where the comparator
-* stops keeping the bit. The half-step leg puts it half a step above zero: thr_step = thr_mv /
-* step_mv, ideally 0.5.
+* stops keeping the bit. The half-step tap puts it half a step above zero: thr_step = thr_mv /
+* step_mv, ideally 0.5. The run also reads u at the end of each REFRESH (uk); drift_mv is how far
+* the last one lies from the first plus the staircase, the loop's own drift over the cycles.
 .include ../fixture.spice
 .include ../../cells/drovane.spice
 .param code = 32
@@ -76,12 +77,20 @@ alterparam sweep = 1
 reset
 tran 50n $&tend_s uic
 meas tran vdd_s avg v(vdd) from = 80u to = 84u
+let dba = v(b) - v(a)
 let thr_mv = -1000
 let k = 0
 let kept_last = 1
 while k < ncyc
   let tq = tc0 + k * tcyc + 7.9u
   meas tran qk find v(q) at = tq
+  let ta = tc0 + k * tcyc - 1u
+  let tb = tc0 + k * tcyc - 0.05u
+  meas tran uk avg dba from = $&ta to = $&tb
+  if k < 1
+    let u_first = uk
+  end
+  let u_last = uk
   let kept = 0
   if qk > 0.5 * vdd_s
     let kept = 1
@@ -100,6 +109,8 @@ let step_mv = (tran1.u33 - tran2.u32) * 1000
 let u0_mv = tran2.u32 * 1000
 echo "step_mv = $&step_mv"
 echo "u0_mv = $&u0_mv"
+let drift_mv = (u_last - u_first - du_c * (ncyc - 1)) * 1000
+echo "drift_mv = $&drift_mv"
 if thr_mv > -999
   let thr_step = thr_mv / step_mv
   echo "thr_mv = $&thr_mv"

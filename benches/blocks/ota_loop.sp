@@ -16,7 +16,7 @@ Iprb 0 vgo dc 0 ac 0
 .include ../../cells/ota_cal.spice
 .control
 op
-print v(a) v(b) v(vg) v(oout) v(nO) v(xota.nL) v(xota.ns) v(ib) v(xota.xdac.pb)
+print v(a) v(b) v(vg) v(oout) v(nO) v(xota.nL) v(xota.ns) v(ib) v(xota.xdac.tn)
 let vin_mv = 1000*(v(b) - v(a))
 let i_ota = -i(vdd)*1e6
 print vin_mv i_ota

@@ -18,7 +18,7 @@ Iprb 0 vgo dc 0 ac 0
 .include ../../cells/ota_cal.spice
 .control
 op
-print v(vref) v(rdy) v(a) v(b) v(vg) v(oout) v(nO) v(xota.nL) v(xota.ns) v(ib) v(xota.xdac.pb)
+print v(vref) v(rdy) v(a) v(b) v(vg) v(oout) v(nO) v(xota.nL) v(xota.ns) v(ib) v(xota.xdac.tn)
 let vin_mv = 1000*(v(b) - v(a))
 let i_ota = via#branch*1e6
 let ib_ua = -vea#branch*0
@@ -30,7 +30,7 @@ let gm1 = @m.xota.xpair.xmp.msky130_fd_pr__nfet_01v8[gm]*1e6
 let gm2 = @m.xota.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[gm]*1e6
 let gml = @m.xota.xota.xml.msky130_fd_pr__pfet_01v8_lvt[gm]*1e6
 let id1 = @m.xota.xpair.xmp.msky130_fd_pr__nfet_01v8[id]*1e6
-let iu = @m.xota.xdac.xu0_0.msky130_fd_pr__pfet_01v8[id]*1e9
+let iu = @m.xota.xdac.xu0_0.msky130_fd_pr__nfet_01v8[id]*1e9
 echo "gm1_us = $&gm1"
 echo "gm2_us = $&gm2"
 echo "gml_us = $&gml"

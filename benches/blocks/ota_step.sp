@@ -19,7 +19,7 @@ Via vdd vdda 0
 Xota a ap b vg ib oout nO cls cph t5 t4 t3 t2 t1 t0 0 vdda vdda 0 ota_cal
 .include ../../cells/ota_cal.spice
 .control
-save v(a) v(b) v(vg) v(oout) v(vref) v(cls) v(cph) v(xota.nO) v(xota.ccp) v(xota.ccn) via#branch
+save v(a) v(b) v(vg) v(oout) v(vref) v(cls) v(cph) v(nO) v(xota.ccp) v(xota.ccn) via#branch
 tran 20n 240u
 let vin = 1000*(v(b) - v(a))
 meas tran vf1 avg vin from=65u to=70u
@@ -68,6 +68,6 @@ let vgd = vg_hold_drift*1000
 echo "vg_hold_pp_mv = $&vgd"
 let iota = ia*1e6
 echo "i_ota_tran_ua = $&iota"
-wrdata ota_step_wave.txt vin v(vg) v(oout) v(xota.nO) v(cls) v(cph) v(vref)
+wrdata ota_step_wave.txt vin v(vg) v(oout) v(nO) v(cls) v(cph) v(vref)
 .endc
 .end

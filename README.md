@@ -104,8 +104,13 @@ row on the block alone):
 | block | area | row on the block | figure | configuration |
 |---|---|---|---|---|
 | vref_pair | 6,487 um2 | sigma of dVSG, 30 samples at tt, at most 0.5 mV | 0.451 mV, met | signoff/vref_pair.toml |
-| vref_res | 24,756 um2 | sigma/mean of the network's VREF, 30 samples at tt, at most 0.1 % | 0.129 %, unmet, pending | signoff/vref_res.toml |
+| vref_res | 24,756 um2 | sigma/mean of the network's VREF, 30 samples at tt, at most 0.1 % | 0.129 %, unmet, pending (out of reach within the area budget) | signoff/vref_res.toml |
 | ota_inpair | 906 um2 | sigma of the pair's offset, 30 samples at tt, at most 0.8 mV | 0.754 mV, met | signoff/ota_inpair.toml |
+
+Together the three take 32,149 um2, 7 % over the architecture's budget of 0.03 mm2 for the pair,
+the resistors and the OTA's input pair. The resistor row is out of reach inside that budget with
+one unit for every ratio: the attempts that meet it on the schematic take 1.4 and 1.6 times the
+array's area (note "Core resistor mismatch misses its 0.1 % allotment").
 
 ![vref_pair](docs/plots/vref_pair_layout.png) ![vref_res](docs/plots/vref_res_layout.png) ![ota_inpair](docs/plots/ota_inpair_layout.png)
 
