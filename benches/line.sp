@@ -1,4 +1,7 @@
 Drovane line: VREF against the supply, 1.6 to 1.98 V, at the corner's temperature, mid-scale code
+* ----------------------------------------------------------------------------------------------
+* line.sp  VREF against the supply at mid-scale
+* ----------------------------------------------------------------------------------------------
 * A slow transient of the source, not a DC sweep: a DC sweep of this self-biased core landed on a
 * false point (vg at -0.39 V, core off) at one supply step out of twenty (note "A DC sweep of the
 * supply found a false operating point"). The source ramps to 1.6 V in 10 us and rests there until

@@ -1,4 +1,7 @@
 Drovane loop: loop gain of the reference loop by Tian's probe at the OTA output
+* ----------------------------------------------------------------------------------------------
+* loop.sp  Loop gain of the reference loop
+* ----------------------------------------------------------------------------------------------
 * The loop is broken at the vg net between the OTA side (vgo, after the cls switch) and the
 * mirror side (vg), so vg keeps all its load (mirror gates, start-up, comparator). Two AC runs:
 * a series voltage injection (Vi) and a shunt current injection (Ii); the loop gain is

@@ -1,4 +1,7 @@
 Drovane noise: output noise density at VREF from .noise, mid-scale code, closed loop
+* ----------------------------------------------------------------------------------------------
+* noise.sp  Output noise density at VREF
+* ----------------------------------------------------------------------------------------------
 * ngspice gives res_xhigh_po bodies no thermal noise (only their heads), so each resistor's
 * 4kT/R is injected here as a noise current across it: an auxiliary resistor of the same value
 * to ground makes sqrt(4kTR) open-circuit, and a VCCS of 1/R turns it into sqrt(4kT/R) across the

@@ -1,4 +1,7 @@
 Drovane startup: the self-biased core and bias start and VREF settles, supply ramp of {tramp}
+* ----------------------------------------------------------------------------------------------
+* startup.sp  Power-up of the core and VREF
+* ----------------------------------------------------------------------------------------------
 * Analog only, trim at mid-scale (as the logic leaves it with cal_en low). The same circuit runs
 * twice, keeping its mismatch (alterparam and reset): first with a forced start (a 2 uA sink on
 * vg until the supply has ramped, which makes the core conduct whatever the start-up does), then

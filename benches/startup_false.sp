@@ -1,4 +1,7 @@
 Drovane startup_false: the macro leaves the false state of the plan's second review (case 1)
+* ----------------------------------------------------------------------------------------------
+* startup_false.sp  Escape from the false state
+* ----------------------------------------------------------------------------------------------
 * Analog only, trim at mid-scale, supply already at {vdd}. The run starts where the plan's
 * second review found a stable false state: the resistors carry the whole branch current at
 * about 45 % of nominal (A = B = C = 0.53 V, VREF = 0.27 V), P1 and P2 off, rdy high and the

@@ -1,12 +1,16 @@
 Drovane tc: calibrate at 27 C with the logic, hold the code on an analog-only copy, 0 to 70 C
+* ----------------------------------------------------------------------------------------------
+* tc.sp  VREF over 0 to 70 C with the calibrated code held
+* ----------------------------------------------------------------------------------------------
 * The first instance (the macro with its logic) powers up and calibrates at 27 C at the corner's
 * supply; the code it reaches is read off its trim nets and set on a second, analog-only instance
-* (its own fixture), whose VREF is then taken at 0 to 70 C in steps of 10 C (and 27 C), each an
-* operating point checked for a conducting core (the drop across R1 over 60 mV) and a VREF between
-* 0.1 and 1.2 V; the figure is printed only when every point passes. Without mismatch the two
-* instances are the same circuit, so the code fits the copy. One logic instance only: d_cosim keeps
-* state across a reset and between instances (note "logic: d_cosim outputs stuck low after an
-* ngspice `reset`"). tc_ppm = (max - min) / (VREF(27 C) x 70 K), the box method.
+* (its own fixture). At 0 to 70 C in steps of 10 C (and 27 C) the copy powers up from rest for
+* 250 us with that code, and VREF is its mean over the last 10 us. A point counts only with a
+* conducting core (the drop across R1 over 60 mV) and VREF between 0.1 and 1.2 V; the figure is
+* printed only when every point counts. Without mismatch the two instances are the same circuit,
+* so the code fits the copy. One logic instance only: d_cosim keeps state across a reset and
+* between instances (note "logic: d_cosim outputs stuck low after an ngspice `reset`").
+* tc_ppm = (max - min) / (VREF(27 C) x 70 K), the box method.
 .include fixture.spice
 .include ../cells/drovane.spice
 Vclk clk 0 pulse(0 {vdd} 1u 20n 20n 0.98u 2u)

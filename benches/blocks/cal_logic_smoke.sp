@@ -1,5 +1,7 @@
 Drovane cal_logic smoke: the SAR sequence in d_cosim against a behavioural OTA and comparator
-*
+* ----------------------------------------------------------------------------------------------
+* cal_logic_smoke.sp  Calibration logic against ideal blocks
+* ----------------------------------------------------------------------------------------------
 * The calibration logic (cells/cal_logic.spice, build/cal_cosim.so) with a
 * behavioural stand-in for the OTA and the StrongARM: cmp = 1 when the trim code
 * read from the pins lies below c0 + 0.5 (c0: the real-valued code that cancels

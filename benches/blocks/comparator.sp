@@ -1,5 +1,7 @@
 * comparator block bench: AC-coupled StrongARM, decisions, decision time, offset, currents
-*
+* ----------------------------------------------------------------------------------------------
+* comparator.sp  AC-coupled StrongARM decisions and offset
+* ----------------------------------------------------------------------------------------------
 * Three runs share one circuit; parameters pick the run (alterparam + reset):
 *  1. table (ktab = 1), at each ref level 0.5, 0.9, 1.3 V where vdd allows (in has at least
 *     20 mV of room below vdd - 0.3 V): 12 cases of 10 us, as in one calibration bit (REFRESH

@@ -1,4 +1,7 @@
 Drovane core characterisation: VSG(T) and dVSG(T) of pfet_01v8 units, 1x against 8x
+* ----------------------------------------------------------------------------------------------
+* core_char.sp  VSG and dVSG of the pair units
+* ----------------------------------------------------------------------------------------------
 * Design review DR3 and DR11: maps VSG and dVSG over unit size and current at the corner given,
 * 0 to 70 C. Each P is a separate instance (one mismatch draw each), gate and drain at vss, well
 * tied to its source, as in the core. P1 is one unit; P2 is eight units in parallel.

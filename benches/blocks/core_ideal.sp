@@ -1,4 +1,7 @@
 Drovane core with an ideal loop: VREF(T) against R3/R1, to choose the resistor ratio
+* ----------------------------------------------------------------------------------------------
+* core_ideal.sp  Core with an ideal loop over temperature
+* ----------------------------------------------------------------------------------------------
 * The pair is the chosen unit (10/8 um, P1 = 2 units, P2 = 16 units, separate instances); the
 * mirror is ideal (three equal currents set by the node vg through a VCCS) and the loop an ideal
 * amplifier, so only the pair and the resistor ratios set VREF(T). Resistors are ideal here, as

@@ -1,4 +1,7 @@
 Drovane core with an ideal transconductance amplifier: power-up and operating point
+* ----------------------------------------------------------------------------------------------
+* core_loop_ideal.sp  Core with an ideal transconductance amplifier
+* ----------------------------------------------------------------------------------------------
 * The core cells are the real ones (pair, resistors, mirror, start-up); the OTA is a stand-in:
 * a transconductor from V(B) - V(A) into vg with 100 Mohm and 0.5 pF, so the start-up can pull vg.
 Vsrc src 0 pwl(0 0 10u {vdd})

@@ -1,4 +1,7 @@
 Drovane OTA block bench: COMPARE gain (Miller branch floated, output unloaded but for 150 fF)
+* ----------------------------------------------------------------------------------------------
+* ota_cmp.sp  OTA gain in COMPARE
+* ----------------------------------------------------------------------------------------------
 * The leaf cells are wired as in ota_cal with cph = 1 and cls = 0, except that the input pair's
 * gates are driven from the bench: in- = V(A) and in+ = V(A) + vt, where vt holds the output at the
 * held vg at DC (a feedback through a 1 GOhm / 1 F low-pass, open above a nanohertz) plus the test

@@ -1,4 +1,7 @@
 Drovane OTA block bench: trim DAC transfer in closed loop around the real core
+* ----------------------------------------------------------------------------------------------
+* ota_dac.sp  Trim DAC transfer in closed loop
+* ----------------------------------------------------------------------------------------------
 * The leaf cells are wired as in ota_cal, except that the trim DAC's half-step input (cphd) is
 * driven apart from the calibration switches, so that the half-step leg can be measured in closed
 * loop. vin = V(B) - V(A) at each code is the input-referred trim (sign: a higher code needs a

@@ -1,4 +1,7 @@
 Drovane OTA block bench: operating point and loop gain (Tian probe at vg), stand-in core
+* ----------------------------------------------------------------------------------------------
+* ota_loop.sp  OTA loop gain around a stand-in core
+* ----------------------------------------------------------------------------------------------
 .include ota_common.inc
 .param code = 32
 Vt5 t5 0 {vdd*(floor(code/32) - 2*floor(code/64))}

@@ -1,4 +1,7 @@
 Drovane OTA block bench: operating point and loop gain (Tian probe at vg), real core
+* ----------------------------------------------------------------------------------------------
+* ota_loopc.sp  OTA loop gain around the real core
+* ----------------------------------------------------------------------------------------------
 .include ota_core.inc
 .param code = 32
 Vt5 t5 0 {vdd*(floor(code/32) - 2*floor(code/64))}

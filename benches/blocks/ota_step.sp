@@ -1,4 +1,7 @@
 Drovane OTA block bench: settling of the closed loop around the real core
+* ----------------------------------------------------------------------------------------------
+* ota_step.sp  Closed-loop settling around the real core
+* ----------------------------------------------------------------------------------------------
 * 1) trim-code step of 16 steps (32 -> 48) at 20 us, loop closed;
 * 2) a COMPARE phase as the search runs it: at 70 us cls opens (vg held), at 70.5 us cph = 1
 *    (in+ to A, Miller branch floated, half-step leg on) for 6 us, during which the OTA output

@@ -1,4 +1,7 @@
 Drovane start-up from a false state (second plan review, case 1)
+* ----------------------------------------------------------------------------------------------
+* startup_false.sp  Core start-up from a false state
+* ----------------------------------------------------------------------------------------------
 * The core cells and the start-up are the real ones; the OTA is a stand-in transconductor with
 * an input offset that favours the false state (V(B) - V(A) = +1.6 mV balances it), and MP2 is
 * made 0.3 % strong by a parallel 0.85 nA source. The run starts at full supply from a state
