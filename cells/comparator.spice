@@ -18,13 +18,11 @@ XGC_PA clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd
 XGC_PB clkb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XGC_NA clkb clk gcn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XGC_NB gcn en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* clki drives the tail and the four precharge pfets. What a strobe switches is slowed (L = 0.5 to 1
-* um; the first cut had a 2/0.15 tail and drivers): the macro's supply comes through 1 kohm, and in
-* the whole-macro cal at ff_hot the pin dipped by 30 to 50 mV for some 10 ns at each strobe, and vg,
-* held on the mirror gates and coupled to vdd through them, followed. The slower path did not remove
-* those dips (they come at the cls and cph edges too), and it did not mend the search at ff_hot;
-* what did was the replica switch in calsw (note "Supply dips at the strobes and at the switch
-* edges"). The block bench still decides every case right, in 2 to 5 ns; a decision has 1 us.
+* clki drives the tail and the four precharge pfets. L = 0.5 to 1 um on what a strobe switches:
+* the macro's supply comes through 1 kohm, and a fast strobe dips it by tens of mV for some 10 ns,
+* which vg follows through the mirror gates. The replica switch in calsw keeps those dips off the
+* search (note "Supply dips at the strobes and at the switch edges"). The block bench decides every
+* case right in 2 to 5 ns; a decision has 1 us.
 XCK_N clki clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCK_P clki clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -32,8 +30,9 @@ XCK_P clki clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=
 * cm about vdd / 2 less the upper diode's body effect: 0.73, 0.82, 0.90 V at ss_cold, tt,
 * ff_hot (op of this stack). l = 15 um: 75 nA at ss_cold (op); the stack and the preamplifier's
 * tail copy together draw 0.16, 0.50, 1.10 uA at ss_cold, tt, ff_hot (block bench i_cal_ua).
-* The ss model fails its parameter check at l = 20. At the end of each 4 us REFRESH both inputs
-* are back at cm, under 1 uV apart, also after a full-swing case (block bench waveforms).
+* The ss model fails its parameter check at l = 20. Within 4 us of crst rising both inputs are back
+* at cm, under 1 uV apart, also after a full-swing case (block bench waveforms); crst stays high for
+* 8 us.
 XCM_S cmt enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCM_1 cmt cmt cm vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCM_2 cm cm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -58,14 +57,14 @@ XSW_N inn crst cm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.
 XSW_S inp crst inn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ---- static preamplifier: isolates the floating inputs from the StrongARM's kickback ----
-* Without it the StrongARM pair's channel charge, formed at each strobe, kicked the floating inputs
-* by about 44 mV common mode; through the unequal impedances of in (OTA output) and ref (vg) that
-* became a differential error of about +12 mV with 0.25 pF on in and 3 pF on ref at tt (note
-* "comparator: kickback through unequal source impedances"). This pair stays on throughout en = 1,
-* so its gate charge does not step at the strobe: with the same loads the offset moved by at most
-* 0.5 mV, and the peak charge drawn through ref at a strobe fell from 14 to 0.6 fC at ff_hot. tail:
-* a copy of the cm stack's lower diode (same 0.42 / 15, gate at cm), so it carries about the stack's
-* current, only while en = 1 (cm falls to vss with en = 0)
+* The StrongARM pair's channel charge, formed at each strobe, kicks floating inputs by about 44 mV
+* common mode, and the unequal impedances of in (OTA output) and ref (vg) turn that into about
+* +12 mV differential at tt (note "comparator: kickback through unequal source impedances"). This
+* pair stays on throughout en = 1, so its gate charge does not step at the strobe: with the same
+* loads the offset moves by at most 0.5 mV, and the peak charge drawn through ref at a strobe is
+* 0.6 fC at ff_hot (14 fC without it). tail: a copy of the cm stack's lower diode (same 0.42 / 15,
+* gate at cm), so it carries about the stack's current, only while en = 1 (cm falls to vss with
+* en = 0)
 XPT ps cm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * input pair: 4 / 1 um = 4 um2 each; kit Vth mismatch 3.356 mV um gives 2.4 mV for the pair;
 * separate instances. With the loads and the latch pair: offset sigma 3.4 mV at in over 10
@@ -79,7 +78,7 @@ XPL1 pa pa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.
 XPL2 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- StrongARM latch ----
-* tail: 0.42 / 1, on only while clki = 1 (slow on purpose: see the clock driver above)
+* tail: 0.42 / 1, on only while clki = 1 (slow on purpose, as the clock driver above)
 XM0 sx clki vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * latch pair: 2.5 / 1 um; its 3.0 mV Vth mismatch is divided by the preamplifier's gain of
 * about 1.5. Gates crossed: pb rises with inp.
@@ -99,20 +98,19 @@ XR3 x1 clki vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 p
 XR4 x2 clki vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ---- output buffers: equal inverters on om and op ----
-* Both see vdd before every decision, so om and op carry equal, state-independent loads; the SR
-* latch's state would otherwise load om and op unequally and add memory (an SR latch of NAND gates
-* straight on om / op favoured the last decision: note "comparator: SR latch of NAND gates straight
-* on the StrongARM outputs gave memory").
+* Both see vdd before every decision, so om and op carry equal, state-independent loads; an SR
+* latch straight on om and op would load them by its state and favour the last decision (note
+* "comparator: SR latch of NAND gates straight on the StrongARM outputs gave memory").
 XBO_N so om vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XBO_P so om vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XBP_N ro op vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XBP_P ro op vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ---- gate of the SR latch's inputs ----
-* At the end of a strobe with a large input, om rising through the precharge turned on XM4 while
-* x2 was still low, op dipped, ro pulsed and reset q: at ff_hot the kept bits read 0 a clock later
-* (decision block bench). clkr follows clk through fast gates only, so it closes the latch's inputs
-* before the slow clki starts the precharge, and opens them before the latch evaluates.
+* At the end of a strobe with a large input, om rising through the precharge can turn on XM4 while
+* x2 is still low: op dips and ro pulses, which would reset q (at ff_hot, a kept bit). clkr follows
+* clk through fast gates only, so it closes the latch's inputs before the slow clki starts the
+* precharge, and opens them before the latch evaluates.
 XGR_P clkr clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XGR_N clkr clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * sg = so AND clkr, rg = ro AND clkr

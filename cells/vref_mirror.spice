@@ -4,7 +4,7 @@
 .subckt vref_mirror vg a b vref ib done vdd vss
 
 * MP1, MP2, MP3 into A, B and vref
-* Their ratio errors reach VREF directly, and they were the largest term of its spread. Each is
+* Their ratio errors reach VREF directly, the largest term of its spread at smaller sizes. Each is
 * 12/60 um (720 um2, sigma(I) 0.22 % a device at 0.28 uA, moderate inversion), three 20 um thirds
 * in series because the kit's models stop at L = 20.2 um. Long channels keep the line sensitivity
 * low. Separate instances, wells at vdd.
