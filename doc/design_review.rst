@@ -119,7 +119,7 @@ or a figure moves with the corner, *low* otherwise.
      - high
      - No switched half-step leg: a PTAT tap in P1's branch that in- sees in COMPARE; filter bypass in WAIT.
      - The search's decisions against a code sweep in the same sample (``scripts/search_table.py``), at every corner over 30 samples; the offset at code 32 at the end of WAIT against the settled one; block bench ``decision`` at code 32.
-     - Unmet at two corners: the decisions split at 0.40, 0.63 and 0.68 step at tt, ss_cold, ff_hot (4, 0 and 3 on the wrong side; verification runs), against 0.5 plus or minus 0.1; the end of WAIT lies +0.12 to +0.14 mV from the settled offset at code 32 (scratch ``cal`` at tt, 31 runs), against 0.1 mV. The block bench's staircase drifts by some 0.17 mV a cycle, so its point does not read the search's (note "REFRESH ends on a loop that has not settled"). The residual row is met at every corner.
+     - Unmet at two corners: the decisions split at 0.40, 0.63 and 0.68 step at tt, ss_cold, ff_hot (4, 0 and 3 on the wrong side; verification runs), against 0.5 plus or minus 0.1; the end of WAIT lies +0.12 to +0.14 mV from the settled offset at code 32 (scratch ``cal`` at tt, 31 runs), against 0.1 mV. The block bench at code 32 flips first at -0.28 step at tt, below the search's point, a difference not analysed; its loop drifts by about 0.17 mV a cycle (note "REFRESH ends on a loop that has not settled"). The residual row is met at every corner.
    * - R3
      - The DAC's worst carry is where the search lands: 0.8 step of DNL.
      - high
