@@ -51,11 +51,16 @@ if rearmed > 0
   * VREF's peak from the dip to the second done, against its final value
   meas tran vref_pk max v(vref) from = 250u to = t_done2
   let vref_peak_pct = vref_pk / vref_v * 100
+  * The same from the re-arm alone (done falls, VREF held): the window above starts at the
+  * pre-dip level, so this one shows the hold
+  meas tran vref_hold max v(vref) from = t_fall to = t_done2
+  let vref_hold_pct = vref_hold / vref_v * 100
   let t_recal_us = (t_done2 - 285u) * 1e6
   echo "vref_v = $&vref_v"
   echo "residual_abs_mv = $&residual_abs_mv"
   echo "code = $&code"
   echo "vref_peak_pct = $&vref_peak_pct"
+  echo "vref_hold_pct = $&vref_hold_pct"
   echo "t_recal_us = $&t_recal_us"
 end
 .endc

@@ -7,8 +7,10 @@ Drovane startup: the self-biased core and bias start and VREF settles, supply ra
 * vg until the supply has ramped, which makes the core conduct whatever the start-up does), then
 * with a natural start from zero. started = 1 when the natural start ends within 1 % of the
 * forced one with the core conducting (the drop across R1 over 60 mV), else 0; t_start_us counts
-* from the source reaching 1.6 V to VREF within 1 % of its final value (negative on a slow ramp:
-* VREF had settled before the source reached 1.6 V).
+* from the source reaching 1.6 V to VREF within 1 % of its final value. On a rising supply VREF
+* rides high (about 27 mV at tt on the 1 ms ramp; the OTA drives the Miller capacitor at the
+* ramp's slope), so it settles only after the ramp ends. VREF is released from the start here and
+* peaks near 1.7 V at tt before the loop takes over; in the macro the logic holds it until done.
 .include fixture.spice
 .include ../cells/drovane.spice
 .param force = 1
