@@ -9,7 +9,7 @@ none, the test or run that covers it, and the result with the run that made it.
 
 Runs named in the table:
 
-- *CI run*: ``bash .ci/run`` on a clean clone, commit 755fd86, 2026-12-22, which runs ``signoff run`` on every
+- *CI run*: ``bash .ci/run`` on a clean clone, commit 1076a3e, 2026-12-22, which runs ``signoff run`` on every
   configuration in ``signoff/``. Its figures are the sign-off figures in the README.
 - *Verification runs*: ``signoff sim`` of ``cal`` and of the block bench ``sweep`` on the 30
   samples of each corner that the sign-off run draws, with the three drawn blocks extracted,
@@ -53,7 +53,7 @@ or a figure moves with the corner, *low* otherwise.
      - high
      - P1 and P2 each in the well of its own source; no third pfet in the sum.
      - ``line`` at every corner.
-     - sens_pct_per_v 0.005, 0.042, 0.052 %/V at tt, ss_cold, ff_hot, limit 3 %/V (CI run).
+     - sens_pct_per_v 0.014, 0.009, 0.058 %/V at tt, ss_cold, ff_hot, limit 3 %/V (CI run).
    * - DR5
      - Core pair and mirrors too small: 1.5 to 2 % sigma of VREF against 0.83 %.
      - high
@@ -89,7 +89,7 @@ or a figure moves with the corner, *low* otherwise.
      - medium
      - ``cal`` 300 us, 20 ns bridges, analog-only ``startup``.
      - CI's wall time, in the README.
-     - 1160 s (19 min) (CI run), over the 30-minute aim: ``cal`` needs the gear method for its comparator decisions.
+     - 1505 s (25 min) (CI run), under the 30-minute aim.
    * - DR11
      - dVSG is far from PTAT at some sizes.
      - medium
@@ -137,7 +137,7 @@ or a figure moves with the corner, *low* otherwise.
      - high
      - VREF held at vss until done; the project's rows on its peak, at power-up and after a brown-out.
      - ``powerup_peak`` over 30 samples at every corner; ``brownout_peak``.
-     - peak before done at most 9.1 % over 93 runs; after the brown-out at most 100.3 % (CI run).
+     - peak before done at most 9.1 % over 93 runs; after the brown-out at most 100.3 % from the dip, and VREF at most 8.3 % while held after the re-arm (CI run).
    * - R6
      - A slow ramp calibrated at low supply; supply-good needs its own detector.
      - high

@@ -59,7 +59,7 @@ the comparator stop, and VREF, held at vss until then, rises once.
 
 ## Results
 
-Run: `bash .ci/run` on a clean clone of commit 755fd86 with an empty HOME (2026-12-22): SIGNOFF
+Run: `bash .ci/run` on a clean clone of commit 1076a3e with an empty HOME (2026-12-22): SIGNOFF
 OPEN for drovane and vref_res, SIGNOFF PASS for vref_pair and ota_inpair, with every open item on
 `signoff/pending`. The three drawn blocks are extracted in every bench; the other cells are
 schematics with junction areas and marked wire loads. Nominal runs per corner; "30 samples" are
@@ -75,9 +75,9 @@ signoff's fixed-seed mismatch runs. Figures from each run's log.
 | settle from the source at 1.6 V, done and VREF within 1 % (at most 250 us) | 194.1 us (samples up to 195.2) | 198.6 us (201.5) | 189.3 us (189.8) | yes |
 | supply current after done, clock stopped (at most 4 uA at tt) | 2.42 uA | 2.12 uA | 2.98 uA | yes |
 | VREF's peak before done (project's row, at most 110 %, every sample) | 6.3 % | 3.8 % | 9.1 % | yes |
-| brown-out to 0.8 V: recalibrates, residual, peak (project's rows) | 1, 0.052 mV, 100.0 % | 1, 0.041 mV, 100.0 % | 1, 0.178 mV, 100.3 % | yes |
+| brown-out to 0.8 V: recalibrates, residual, peak from the dip (project's rows); VREF while held after the re-arm (printed) | 1, 0.052 mV, 100.0 %; 6.2 % | 1, 0.041 mV, 100.0 %; 3.7 % | 1, 0.178 mV, 100.3 %; 8.3 % | yes |
 | TC, box 0 to 70 C, code from 27 C held (at most 200; stretch 100 ppm/C) | 86.6 | 120.0 | 88.6 | yes; stretch no at ss_cold |
-| line sensitivity 1.6 to 1.98 V, mid-scale code (at most 3 %/V) | 0.005 %/V | 0.042 %/V | 0.052 %/V | yes |
+| line sensitivity 1.6 to 1.98 V, mid-scale code (at most 3 %/V) | 0.014 %/V | 0.009 %/V | 0.058 %/V | yes |
 | loop phase margin (at least 45 deg) | 64.1 deg | 66.6 deg | 63.3 deg | yes |
 | loop gain margin, DC gain (positive: negative feedback) | 24.4 dB, 74.1 dB | 24.0 dB, 73.5 dB | 25.0 dB, 68.7 dB | - |
 | start-up, 10 us and 1 ms ramps, 10 samples each (1 every sample) | 1 | 1 | 1 | yes |
@@ -88,9 +88,8 @@ signoff's fixed-seed mismatch runs. Figures from each run's log.
 Every `cal` run (93) printed core_ok = 1 after done. The planted circuit fault (the output-side
 Miller plate switch on the wrong phase) fails the loop's phase margin, and the planted layout
 fault (the input quad's lower row wired like its upper row) fails LVS; both were caught in this
-run. The TC figures are from `signoff sim` of `tc` at the three corners on commit 755fd86 with
-`tc`'s operating points replaced by a power-up of the analog copy at each temperature (2026-12-22):
-that run's own `tc` lost its operating point at 0 C at tt and ran away at ss_cold.
+run. `tc` powers up the analog copy at each temperature with the calibrated code held; `line`
+reads VREF after rests long enough for it to settle after the supply's ramp (waveforms read at tt).
 
 The search reaches the best code of a sweep of every code in the same sample, or its neighbour,
 in every sample at every corner (note "Search against the best code"). The power-up and search at
@@ -138,11 +137,8 @@ limits name, and holds each figure to the specification. Its last line is the ve
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list
 (`signoff/pending`), which CI prints.
 
-CI (`.ci/run`) installs what it uses and runs `make check`. Its wall time on this 8-core machine was 1160 s (19 min) in the CI run
-above, and 1655 s (28 min) in a second one on a clean clone of commit 710dc37, whose `tc` runs a
-power-up of the analog copy at each temperature (13 min a corner, in parallel with `cal`). That
-run also ended SIGNOFF OPEN for drovane and vref_res and PASS for the other two, with `tc` met at
-all three corners.
+CI (`.ci/run`) installs what it uses and runs `make check`. Its wall time on this 8-core machine was
+1505 s (25 min) in the CI run above.
 
 ## Documents
 
