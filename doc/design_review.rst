@@ -95,7 +95,7 @@ or a figure moves with the corner, *low* otherwise.
      - medium
      - The core's block bench maps dVSG(T); the core runs at L = 8 um, where it rises most.
      - ``core_char`` block bench; ``tc`` at every corner.
-     - tc_ppm 86.6, 120.0, 88.6 ppm/C at tt, ss_cold, ff_hot, limit 200 (``signoff sim`` of ``tc``, 2026-12-22).
+     - tc_ppm 86.6, 120.0, 88.6 ppm/C at tt, ss_cold, ff_hot, limit 200 (CI run).
    * - Case 1
      - Start-up released at a current that the resistors alone carry, P1 and P2 off.
      - high
