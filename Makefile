@@ -2,7 +2,10 @@
 #   make         build, then the power-up and calibration at typical (one run, no mismatch)
 #   make check   what CI runs: build, the scripts' tests, `signoff run` on each configuration in
 #                signoff/, print signoff/pending; fails on SIGNOFF FAIL or ERROR
-#   make cal-1ms a record too long for CI (see below)
+#   make cal-1ms, make model-params, make records
+#                records too long for CI (see below)
+#   make plots   the datasheet's curves
+#   make logic-bench, make reset-test (Makefile.logic); flow/run.sh runs the OpenROAD flow
 #   make clean
 # The sign-off command `signoff` is a tool that the project needs (see README).
 
@@ -73,7 +76,40 @@ cal-1ms: build
 	    --out build/records/cal-1ms-$$c; \
 	done 2>&1 | tee build/records/cal-1ms.txt
 
-# Plots for the datasheet and the review (generated; committed with their generator)
+# The model's fitted parameters at each corner, committed as model/params/CORNER.json (generated:
+# the logic bench reads the comparator table from tt.json)
+.PHONY: model-params records
+model-params: build
+	mkdir -p build/records
+	set -o pipefail; for c in tt ss_cold ff_hot; do \
+	  signoff sim signoff/drovane.toml model --corner $$c --out build/records/model-$$c \
+	    | tee build/records/model-$$c.txt; \
+	  python3 model/records.py params build/records/model-$$c/spec/model/$$c $$c \
+	    model/params/$$c.json || exit 1; \
+	done
+
+# The model's records (build/records/records.md): mismatch fitted from the block benches over 100
+# samples a corner, the calibration yield over 10,000 draws, TC over mismatch with the code held,
+# the silicon TC estimate with the kit card's res_xhigh_po coefficients, the noise budget by source
+RECORD_JOBS ?= 5
+RECORD_SAMPLES ?= 100
+records: model-params
+	set -o pipefail; for c in tt ss_cold ff_hot; do \
+	  signoff sim signoff/drovane.toml model --corner $$c --samples $(RECORD_SAMPLES) -j $(RECORD_JOBS) \
+	    --out build/records/model-samples-$$c | tee build/records/model-samples-$$c.txt; \
+	done
+	python3 model/records.py report build/records | tee build/records/records.md
+
+# Plots for the datasheet and the review (generated; committed with their generator). Each
+# generator runs its bench through signoff sim in its own build/plot_*/ folder; plot_model.py
+# reads the nominal model runs of make model-params.
+PLOT_JOBS ?= 3
 .PHONY: plots
 plots: build
 	python3 scripts/plot_cal.py tt
+	python3 scripts/plot_loop.py -j $(PLOT_JOBS)
+	python3 scripts/plot_psrr.py -j $(PLOT_JOBS)
+	python3 scripts/plot_noise.py -j $(PLOT_JOBS)
+	python3 scripts/plot_tc.py -j $(PLOT_JOBS)
+	python3 scripts/plot_spread.py -j $(PLOT_JOBS)
+	python3 scripts/plot_model.py

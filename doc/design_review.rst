@@ -16,6 +16,9 @@ Runs named in the table:
   2026-12-22. The per-sample tables are in the note "Search against the best code".
 - *Block bench*: ``make block BENCH=... CORNER=...`` of ``benches/blocks/blocks.toml``, nominal,
   2026-12-22.
+- *Records run*: ``make records``, 2026-12-22: the model bench at the three corners, nominal and
+  over 100 fixed-seed samples each, and the model's records from them (datasheet, section 7).
+- *Plots run*: ``make plots``, 2026-12-22, whose curves are in the datasheet (section 6).
 
 Severity is *high* where a specification row fails, *medium* where a row passes with no margin
 or a figure moves with the corner, *low* otherwise.
@@ -58,14 +61,14 @@ or a figure moves with the corner, *low* otherwise.
      - Core pair and mirrors too small: 1.5 to 2 % sigma of VREF against 0.83 %.
      - high
      - Pair of 10/8 um units (P1 2, P2 16); mirror devices 12/60 um; the pair's own row.
-     - ``vref_spread`` over 30 samples at tt; the pair's row ``pair_offset``.
-     - sigma/mean 0.358 % (CI run); pair_offset 0.451 mV, limit 0.5 mV (CI run).
+     - ``vref_spread`` over 30 samples at tt; the pair's row ``pair_offset``; the model's calibration-yield Monte Carlo.
+     - sigma/mean 0.358 % (CI run); pair_offset 0.451 mV, limit 0.5 mV (CI run). Model, 10,000 draws from the mismatch fitted over 100 samples: 0.50 % at tt, 3 sigma 1.51 % against 2.5 %; the transistors over those 100 samples, offset taken out, 0.45 % (records run).
    * - DR6
      - ngspice drops the TC of res_xhigh_po, some 150 ppm/C in a voltage-mode core.
      - medium
      - Current-mode sum, in which the resistors' TC cancels but for ln(I_P); rows judged as the kit simulates.
-     - The model's silicon-TC estimate.
-     - Not built yet: the model is on the pending list.
+     - The model's silicon-TC estimate, with the kit card's body coefficients (tc1 -2470, -2620, -2320 ppm/C at tt, ss_cold, ff_hot; tc2 2.7e-6).
+     - Box TC with the code from 27 C held, as simulated against with the card: 86.5 against 95.8 ppm/C at tt, 119.1 against 70.2 at ss_cold, 88.5 against 121.5 at ff_hot (records run). Under 200 ppm/C both ways; the datasheet gives both.
    * - DR7
      - Leaving calibration: a railed OTA output reconnected to the held vg kills the core or overshoots VREF.
      - high
@@ -82,8 +85,8 @@ or a figure moves with the corner, *low* otherwise.
      - The noise budget missed the mirrors: some 1.04 uV/rtHz before flicker.
      - medium
      - Budget from .noise; each res_xhigh_po body's 4kT/R injected in the bench.
-     - ``noise`` (stretch row); the model's noise fit.
-     - vn_1k_uv 1.35, 1.37, 1.38 uV/rtHz, stretch limit 1 uV/rtHz, unmet and listed (CI run).
+     - ``noise`` (stretch row); the model's noise fit and its budget by source at 1 kHz.
+     - vn_1k_uv 1.35, 1.37, 1.38 uV/rtHz, stretch limit 1 uV/rtHz, unmet and listed (CI run). Budget at tt (records run), share of the noise power: OTA input pair 42 %, MP1 and MP2 23 %, OTA load and second stage 9 %, MP3 8 %, trim DAC 6 %, R1 5 %, core pair 4 %, R3a and R3b 2 %, R4 2 %. The fit, flicker plus white up to 10 kHz, lies within 0.7 % of .noise at every corner.
    * - DR10
      - CI time: 93 mixed-signal runs of 400 us come to 26 to 40 minutes.
      - medium
@@ -148,8 +151,8 @@ or a figure moves with the corner, *low* otherwise.
      - Supply ripple reaches VREF almost unrejected above 1 kHz.
      - medium
      - None in this step: the specification has no row for it.
-     - Supply rejection against frequency at every corner, with the datasheet.
-     - Not run yet: it comes with the datasheet (pending list).
+     - ``benches/psrr.sp``, supply rejection against frequency at every corner, in the datasheet.
+     - VREF over the supply source -20.2, -18.5, -21.6 dB at 1 kHz at tt, ss_cold, ff_hot, and gain above 0 dB near 25 to 32 kHz, at most +5.3 dB (plots run). Open: no specification row; the datasheet states it.
    * - R8
      - No wire loads on the schematics, and three cells without junction areas.
      - medium

@@ -36,16 +36,16 @@ module cal_sar (
   wire pgood_s = psync[1];
 
   // ------------------------------------------------------- clock gate
-  // Latch-based gate: the latch is transparent while clk is low, so its
-  // output changes only while clk is low and gclk = clk & ~off_l has no glitch.
   // done rises at a rising edge, is latched in the following low phase, and
   // gclk stays low from then on (no falling edge is lost: the one after the
   // done edge still reaches the negative-edge flops).
   logic done_q;
-  logic off_l;
-  always_latch
-    if (!clk) off_l = done_q;
-  wire gclk = clk & ~off_l;
+  logic gclk;
+  cal_clkgate u_clkgate (
+      .clk (clk),
+      .en  (~done_q),
+      .gclk(gclk)
+  );
 
   // ------------------------------------------------------- state machine
   // WAIT 32 clocks at mid-scale with the loop closed, fast = 1 for the first 24, then held

@@ -1,62 +1,60 @@
 #!/usr/bin/env python3
-"""Plot one whole-macro power-up and calibration of Drovane at a corner (design review DR2).
+# ------------------------------------------------------------------------------------------------
+# plot_cal.py
+# Power-up and calibration of the whole macro at one corner
+# ------------------------------------------------------------------------------------------------
+"""Generator of docs/plots/cal_<corner>.png (design review DR2).
 
-Generator of docs/plots/cal_<corner>.png. It copies benches/cal.sp to build/plot/ with one added
-`wrdata` line (absolute include paths, nothing else changed), runs it through
-`signoff sim` with a scratch configuration in build/plot/, and plots VREF, vg, the OTA output,
-V(B) - V(A) and the trim code against time. Run: python3 scripts/plot_cal.py [corner]
+Runs benches/cal.sp through `signoff sim` at one corner (build/plot_cal_<corner>/), the bench
+copied with one added `wrdata` line, and plots VREF, vg, the OTA output, V(B) - V(A) and the trim
+code against time. Run: python3 scripts/plot_cal.py [corner] [-j CORES]
 """
-import pathlib
-import re
-import subprocess
-import sys
+import argparse
 
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-CORNER = sys.argv[1] if len(sys.argv) > 1 else "tt"
-OUT = ROOT / "build" / "plot"
+import datasheet_config as dc  # noqa: E402
+
 NODES = ["v(vref)", "v(xdut.vg)", "v(xdut.xan.oout)", "v(xdut.a)", "v(xdut.b)",
          "v(xdut.t5)", "v(xdut.t4)", "v(xdut.t3)", "v(xdut.t2)", "v(xdut.t1)", "v(xdut.t0)",
          "v(xdut.cph)", "v(done)", "v(vdd)"]
+NAMES = ["vref_v", "code", "residual_abs_mv", "t_settle_us", "core_ok", "offset_precal_mv"]
 
 
 def main():
-    OUT.mkdir(parents=True, exist_ok=True)
-    deck = (ROOT / "benches" / "cal.sp").read_text()
-    for rel, path in ((".include fixture.spice", "benches/fixture.spice"),
-                      (".include ../cells/drovane.spice", "cells/drovane.spice")):
-        if rel not in deck:
-            sys.exit(f"plot_cal: benches/cal.sp has no line '{rel}'")
-        deck = deck.replace(rel, f".include {ROOT}/{path}")
-    deck, n = re.subn(r"^(tran .*)$", r"\1\nwrdata cal_wave.txt " + " ".join(NODES), deck,
-                      count=1, flags=re.M)
-    if n != 1:
-        sys.exit("plot_cal: no tran line in benches/cal.sp")
-    (OUT / "cal_plot.sp").write_text(deck)
-    cfg = (ROOT / "signoff" / "drovane.toml").read_text()
-    cfg = cfg.replace('include = "signoff/drovane.limits.toml"', "")
-    blocks = (ROOT / "benches" / "blocks" / "blocks.toml").read_text()
-    head = blocks.split("[library]")[0]
-    lib = cfg.split("[library]")[1].split("[[bench]]")[0]
-    (OUT / "plot.toml").write_text(
-        head + "[library]" + lib +
-        '[[bench]]\nname = "calplot"\ndeck = "build/plot/cal_plot.sp"\n'
-        'may_fail = ["t_done", "t_w", "t_hi", "t_lo"]\n\n'
-        '[[spec]]\nname = "calplot_printed"\nfigure = "calplot.vref_v"\nmax = 1e9\n'
-        'about = "printed only: the plotted run"\n')
-    subprocess.run(["signoff", "sim", "build/plot/plot.toml", "calplot", "--corner", CORNER],
-                   cwd=ROOT, check=True)
-    wave = ROOT / "build" / "signoff" / "plot.sim.calplot" / "spec" / "calplot" / CORNER / "cal_wave.txt"
-    rows = [list(map(float, ln.split())) for ln in wave.read_text().splitlines() if ln.strip()]
-    t = [r[0] * 1e6 for r in rows]
-    col = {name: [r[2 * i + 1] for r in rows] for i, name in enumerate(NODES)}
+    parser = argparse.ArgumentParser()
+    parser.add_argument("corner", nargs="?", default="tt")
+    parser.add_argument("-j", type=int, default=1)
+    args = parser.parse_args()
+    corner = args.corner
+    folder = dc.ROOT / "build" / f"plot_cal_{corner}"
+
+    # run
+    deck = dc.copy_deck("benches/cal.sp", folder / "cal_plot.sp", r"^tran .*$",
+                        ["wrdata cal_wave.txt " + " ".join(NODES)])
+    bench = dc.signoff_bench("cal")
+    bench["deck"] = str(deck.relative_to(dc.ROOT))
+    run = dc.sim(folder, [bench], [dc.printed_row("cal", "vref_v")], "cal", [corner],
+                 jobs=args.j)
+    log = dc.run_folder(run.out, "cal", corner)
+    got = dc.figures(log / "run.log", NAMES)
+    print(f"cal figures from {run.name()}")
+    print(f"  {corner}: VREF {got['vref_v']:.5f} V, code {got['code']:.0f}, offset before "
+          f"{got['offset_precal_mv']:.3f} mV, residual {got['residual_abs_mv']:.3f} mV, "
+          f"settle {got['t_settle_us']:.1f} us, core_ok {got['core_ok']:.0f}")
+
+    # waveforms
+    time, waves = dc.columns(log / "cal_wave.txt", len(NODES))
+    t = [x * 1e6 for x in time]
+    col = dict(zip(NODES, waves))
     vdd = col["v(vdd)"]
     code = [sum((1 << b) for b in range(6) if col[f"v(xdut.t{b})"][k] > vdd[k] / 2)
             for k in range(len(t))]
-    fig, ax = plt.subplots(4, 1, figsize=(8, 8), sharex=True)
+
+    # plot
+    fig, ax = plt.subplots(4, 1, figsize=(8, 6.5), sharex=True)
     ax[0].plot(t, col["v(vref)"], label="VREF")
     ax[0].set_ylim(0, 1.9)
     ax[0].set_ylabel("V")
@@ -75,12 +73,10 @@ def main():
     ax[3].set_ylabel("code")
     ax[3].set_xlabel("time (us)")
     ax[3].legend(loc="upper right")
-    fig.suptitle(f"Drovane power-up and calibration at {CORNER} (signoff sim, benches/cal.sp)")
+    fig.suptitle(f"Drovane power-up and calibration at {corner} (signoff sim, benches/cal.sp)")
     fig.tight_layout()
-    out = ROOT / "docs" / "plots" / f"cal_{CORNER}.png"
-    fig.savefig(out, dpi=80)
-    print(f"plot_cal: wrote {out.relative_to(ROOT)}")
+    dc.save(fig, f"cal_{corner}.png")
 
 
 if __name__ == "__main__":
-    main()
+    dc.guarded(main)

@@ -1,0 +1,6 @@
+Deck for the copy test
+.include fixture.spice
+.control
+op
+.endc
+.end

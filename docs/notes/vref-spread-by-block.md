@@ -22,3 +22,13 @@ the sum above to 0.37 %. The larger gates on vg took the loop's phase margin fro
 so the second stage's load doubled to 52/4 um (1.2 uA), which brought it back to 63 to 67 deg at
 the three corners and the supply current after done to about 2.4 uA. The verification run at tt
 (extracted blocks, 30 samples, 2026-12-22) then spread VREF by 0.36 %.
+
+Correction: the table understates MP1 against MP2. A copy of the model bench's transistor deck
+at tt, nominal, with one mirror device's width raised by 0.3 % at a time (2026-12-22), moved VREF
+by -1.53 times the change for MP2, +0.58 for MP1 and +0.95 for MP3. A current ratio MP2 / MP1
+off by e moves VREF by -1.53 e, not 0.3 e: the extra current into B raises dVSG through R1. With
+the mirror ratios' spread of about 0.3 % (a device pair, model records), the mirror is the
+largest term at about 0.44 % of VREF, and the sum is about 0.50 %, as the model's draws give
+(records run). Over the records run's 100 samples at tt the transistors spread VREF by 0.45 %
+with the OTA's offset taken out; the 30 samples of the sign-off run, at 0.36 %, lie at the low
+end of that. Both stay under the 0.833 % limit.

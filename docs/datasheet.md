@@ -1,0 +1,282 @@
+# Drovane: 0.6 V weak-inversion MOS voltage reference for SKY130
+
+## 1. Description
+
+Drovane is a voltage reference of about 0.6 V for the SKY130 PMIC family. It feeds the error
+amplifiers of the LDO and buck regulators, and it takes the place of a bipolar bandgap where a
+supply current of a few microamperes and a small area matter. Two pfet_01v8 devices in weak
+inversion at unequal current density give a gate-source difference across a res_xhigh_po
+resistor (the PTAT term), and the gate-source voltage of the smaller one gives the CTAT term. A
+current-mode sum sets
+
+    VREF = R4 (dVSG / R1 + VSG / R3)
+
+so that the resistors' own temperature coefficient cancels except through the core current.
+The error amplifier (OTA) holds the two core branches at the same voltage, and its offset would
+reach VREF times about 2.6. The macro therefore calibrates it by itself at every power-up: a 6-bit
+successive-approximation search of a current-trim DAC in the OTA's first-stage load. The spread
+that remains is set by the core pair, the resistors and the mirror devices, which are sized for
+it.
+
+The core pair, its resistors and the OTA's input pair are drawn in common centroid with dummies,
+and their extracted netlists stand in every bench. The other cells are hand-written schematics
+with junction areas and marked wire loads. The calibration logic is synthesisable SystemVerilog.
+
+```
+ vdd ──┬─────────────┬──────────────┬──────── MPb ─► bias (nb) ─► OTA tail, load, trim reference
+       MP1           MP2            MP3        start-up copies (all gates at vg; MP 12/60 um)
+       │A            │B             │vref ──► LDO EA input + 2 pF   (held at vss until done)
+     ┌─┴──┐       ┌──┴──┐           R4 (21 units)
+    tap   R3a     R1    R3b         │
+     │ap  (61 u) (10 u) (61 u)     vss       P1, P2: pfet_01v8 10/8 um units, gate and drain
+     P1    │      │C     │                   at vss, each in the well of its own source
+    (2 u) vss     P2    vss                  R: res_xhigh_po units of 100 kohm
+     │           (16 u)
+    vss           │
+                 vss
+ B ─► in+ ┐  in COMPARE: in+ ─► A, in- ─► ap (half a step below A)
+ A ─► in- ┴─ OTA with 6-bit trim DAC ─► oout ─┬─[cls]─► vg (held while open)
+                                              └─► StrongARM comparator ─► q
+ clk, cal_en, rdy, q, pgood ─► cal_sar ─► trim[5:0], phases, comparator clock, done
+```
+
+## 2. Pins
+
+The macro has six pins.
+
+| pin | direction | level | function |
+|---|---|---|---|
+| vdd | supply | 1.6 to 1.98 V | analog and logic supply |
+| vss | supply | 0 V | ground |
+| clk | input | vdd logic | 500 kHz calibration clock; the macro gates it off after done |
+| cal_en | input | vdd logic | 1: calibrate at every power-up; 0: run at the mid-scale code |
+| vref | output | about 0.6 V | reference, source impedance R4 (2.1 Mohm): drives gates only |
+| done | output | vdd logic | calibration finished, code held, VREF released |
+
+## 3. Operating conditions
+
+The rows of section 4 hold over these conditions. The corners combine them as listed.
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply vdd | 1.6 | 1.8 | 1.98 | V |
+| temperature | 0 | 27 | 70 | C |
+| clock | | 500 | | kHz |
+| supply ramp to 1.6 V | 10 us | | 1 ms | |
+| load on vref | one pfet_01v8 gate (W/L 10/1 um, 0.5 uA) and 2 pF | | | |
+| source impedance of the supply | | 1 | | kohm |
+
+| corner | process | vdd | temperature | resistors and capacitors |
+|---|---|---|---|---|
+| tt | typical | 1.8 V | 27 C | typical |
+| ss_cold | slow | 1.6 V | 0 C | high |
+| ff_hot | fast | 1.98 V | 70 C | low |
+
+## 4. Electrical characteristics
+
+The table below gives the least, typical and greatest value of each figure. Typical is the
+nominal run at tt. Least and greatest are taken over the nominal runs at the three corners and,
+where the row is run over mismatch, the 30 fixed-seed samples at each corner. The source column
+says whether a figure comes from the transistors with the drawn blocks extracted (extracted), from
+the schematics alone (schematic) or from the model. The runs are named in section 9.
+
+| parameter | condition | min | typ | max | unit | source | run |
+|---|---|---|---|---|---|---|---|
+| VREF after calibration | nominal, three corners | 0.5964 | 0.5978 | 0.5978 | V | extracted | CI |
+| VREF spread, sigma/mean | 30 samples at tt (limit 0.833) | | 0.358 | | % | extracted | CI |
+| VREF spread, sigma/mean | 10,000 draws at tt | | 0.52 | | % | model | records |
+| residual OTA offset after calibration, magnitude | 30 samples a corner (limit 1 mV) | 0.05 | 0.055 | 0.748 | mV | extracted | CI |
+| OTA offset before calibration | nominal | -1.60 | -0.71 | -0.42 | mV | extracted | CI |
+| trim step, input-referred | nominal, 27 C | 0.72 | 0.82 | 0.97 | mV | model | records |
+| temperature coefficient, box, 0 to 70 C | code from 27 C held (limit 200) | 86.6 | 86.6 | 120.0 | ppm/C | extracted | CI |
+| temperature coefficient, silicon estimate | kit card's res_xhigh_po coefficients | | | | ppm/C | model | records |
+| line sensitivity, 1.6 to 1.98 V | mid-scale code (limit 3) | 0.009 | 0.014 | 0.058 | %/V | extracted | CI |
+| VREF within 1 % and done, from the supply source at 1.6 V | 10 us ramp (limit 250) | 189.3 | 194.1 | 201.5 | us | extracted | CI |
+| supply current after done, clock stopped | (limit 4 at tt) | 2.12 | 2.42 | 2.98 | uA | extracted | CI |
+| VREF peak before done, over final | power-up, 30 samples a corner (limit 110) | | | 109.1 | % | extracted | CI |
+| loop phase margin | VREF loaded (limit 45) | 63.3 | 64.1 | 66.6 | deg | extracted | CI |
+| loop gain margin | | 24.0 | 24.4 | 25.0 | dB | extracted | CI |
+| loop gain at DC | | 68.7 | 74.1 | 74.1 | dB | extracted | CI |
+| output noise density | 1 kHz (stretch 1) | 1.35 | 1.35 | 1.38 | uV/rtHz | extracted | CI |
+| supply rejection, VREF over the supply source | 1 kHz | | | | dB | extracted | plots |
+| supply rejection, worst gain | 1 Hz to 10 MHz | | | | dB | extracted | plots |
+| model VREF against the transistors | 0 to 70 C, mid-scale code (limit 1.5) | | | | mV | model and extracted | CI |
+| start-up | 10 us and 1 ms ramps, 10 samples a corner | 1 | 1 | 1 | | extracted | CI |
+
+The calibration logic is judged on its own.
+
+| parameter | condition | value | unit | source | run |
+|---|---|---|---|---|---|
+| failed checks of the logic bench | Verilator, against the model's comparator at tt | 0 | | RTL and model | CI |
+| unknown outputs after reset | Icarus | 0 | | RTL | CI |
+| routing violations | OpenROAD, sky130_fd_sc_hd | 0 | | flow | CI |
+| worst setup slack | ss 100 C 1.60 V and ff -40 C 1.95 V, 5 % derate | | ns | flow | CI |
+| worst hold slack | same | | ns | flow | CI |
+| standard cells | after synthesis, after routing | 123, 153 | | flow | CI |
+
+## 5. Calibration sequence and timing
+
+The start-up releases rdy once the core conducts, and the logic leaves reset two clocks later.
+The sequence below follows, at 500 kHz.
+
+| phase | clocks | time | what happens |
+|---|---|---|---|
+| WAIT | 32, then until pgood | 64 us | loop closed at mid-scale (code 32); the OTA's bias filter bypassed for the first 24 clocks; the supply detector must report a good supply |
+| bit 5 to bit 0, each | 4 + 4 | 16 us | REFRESH: trial code, loop closed, comparator inputs reset. COMPARE: loop open with vg held, OTA inputs on A and the half-step tap, Miller capacitor floated, two strobes; the bit is kept when the OTA output rose |
+| FINAL | 2 | 4 us | loop closed on the final code |
+| DONE | | | done high, clock and comparator stopped, VREF released from vss |
+
+From the release of reset to done takes 84 clocks (about 168 us). With cal_en low the macro
+passes WAIT and goes to DONE at mid-scale after 34 clocks. A supply dip that re-arms the start-up
+resets the logic, and the macro calibrates again.
+
+## 6. Typical curves
+
+![VREF against temperature](plots/tc.png)
+
+![VREF over the mismatch samples](plots/vref_spread_tt.png)
+
+![Power-up and calibration at tt](plots/cal_tt.png)
+
+![Output noise](plots/noise.png)
+
+![Loop gain](plots/loop_gain.png)
+
+![Supply rejection](plots/psrr.png)
+
+![Model against the transistors](plots/model_vref.png)
+
+## 7. Records
+
+Runs too long for CI are make targets. Their results are given here, failures too.
+
+### 7.1 Calibration yield and spread
+
+`make records` runs the model bench at each corner over 100 fixed-seed mismatch samples. Each
+sample's block benches give one draw of each block's mismatch: the pair's VSG, the resistors, the
+mirror ratios, the OTA's offset at mid-scale and the trim DAC's bit weights. Each block draws its
+own devices, so a sample's blocks are not the devices of that sample's whole macro, and the model
+is compared with the transistors at nominal only. The model then draws 10,000 parts from these
+distributions (seed 1), runs the search with a comparator that decides at the half-step tap's
+drop, and computes VREF with the residual left.
+
+| figure | tt | ss_cold | ff_hot | unit |
+|---|---|---|---|---|
+| sigma of VSG1, VSG2 (a pair copy) | 0.455, 0.160 | 0.457, 0.160 | 0.455, 0.160 | mV |
+| sigma of R1, R4 | 0.155, 0.091 | 0.156, 0.091 | 0.155, 0.091 | % |
+| sigma of MP2 / MP1, MP3 / MP1 | 0.296, 0.295 | 0.305, 0.308 | 0.280, 0.278 | % |
+| sigma of the OTA's offset at mid-scale | 1.62 | 1.72 | 1.51 | mV |
+| residual after calibration, worst of 10,000 | 0.997 | 0.790 | 1.091 | mV |
+| residual, sigma | 0.242 | 0.214 | 0.278 | mV |
+| parts within 1 mV | 100.00 | 100.00 | 99.99 | % |
+| VREF sigma/mean after calibration, model | 0.502 | 0.506 | 0.497 | % |
+| VREF sigma/mean, transistors over the same samples (mid-scale, offset taken out) | 0.446 | 0.464 | 0.421 | % |
+| VREF sigma/mean, the 30 samples of the CI run (calibrated by the macro) | 0.358 | | | % |
+| residual worst, the 30 samples a corner of the CI run | 0.684 | 0.608 | 0.748 | mV |
+
+The model's draws spread VREF by 0.50 %, 3 sigma 1.5 % against the limit of 2.5 %. The
+transistors over the 100 samples give 0.45 %, and the 30 samples that the sign-off run draws lie
+at the low end of that. The mirror is the largest term: MP2 against MP1 moves VREF by 1.53 times
+their ratio error (note "VREF spread by block"). The model's search decides at the tap's drop
+(0.58 step at tt), while the transistors' search decides at 0.40, 0.63 and 0.68 step (note
+"Search against the best code"), so the model's residuals are those of an ideal comparator.
+
+Of the 300 sample runs of the model bench, the noise analysis found no conducting operating point
+in 2 samples at tt and 18 at ss_cold, the OTA bench stopped in one sample at ss_cold (a numerical
+overflow) and the transistor run in 3 at ff_hot. The table uses every sample whose block benches
+ran (100, 99 and 100) and every sample whose transistor run did (100, 99 and 97). The nominal runs,
+which CI judges, ran whole at every corner.
+
+### 7.2 Temperature coefficient over mismatch and in silicon
+
+With the code found at 27 C held, the same 10,000 draws give the box TC below. The trim step grows
+with temperature (by 27 % from 0 to 70 C at tt), so a part with a large raw offset drifts after
+calibration.
+
+| figure | tt | ss_cold | ff_hot | unit |
+|---|---|---|---|---|
+| TC mean, sigma | 86.8, 13.9 | 119.0, 19.9 | 91.7, 8.6 | ppm/C |
+| TC worst of 10,000 | 152.9 | 212.9 | 145.2 | ppm/C |
+| parts over 200 ppm/C | 0.00 | 0.02 | 0.00 | % |
+| parts over 100 ppm/C (stretch) | 17.8 | 84.0 | 16.2 | % |
+| TC nominal, as simulated | 86.5 | 119.1 | 88.5 | ppm/C |
+| TC nominal, with the card's res_xhigh_po coefficients | 95.8 | 70.2 | 121.5 | ppm/C |
+
+ngspice drops the temperature coefficient of the res_xhigh_po body (design review DR6). The
+silicon estimate multiplies every resistor by the kit card's body coefficients at the corner
+(tc1 of -2470, -2620 and -2320 ppm/C at tt, ss_cold and ff_hot, tc2 of 2.7e-6, about 25 C).
+They cancel in VREF's ratios but move the core current, and VREF through ln(I_P). Two parts in
+10,000 exceed 200 ppm/C at ss_cold in the model, where the nominal run gives 120 ppm/C.
+
+### 7.3 Noise budget
+
+The model bench's .noise at 1 kHz, nominal, by source (share of the output noise power), with
+each res_xhigh_po body's thermal noise injected by the bench:
+
+| source | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| OTA input pair | 41.9 | 38.7 | 46.3 |
+| MP1 and MP2 | 22.9 | 25.1 | 19.7 |
+| OTA load and second stage | 9.3 | 8.8 | 9.8 |
+| MP3 | 7.6 | 8.6 | 6.2 |
+| trim DAC | 6.0 | 5.3 | 7.1 |
+| R1 body | 4.7 | 5.4 | 4.0 |
+| core pair P1, P2 | 3.5 | 3.3 | 3.7 |
+| R3a and R3b bodies | 1.9 | 2.2 | 1.6 |
+| R4 body | 1.9 | 2.2 | 1.5 |
+| total, uV/rtHz | 1.350 | 1.369 | 1.385 |
+
+The model fits VREF's density from 1 Hz to 10 kHz as flicker plus white. At tt the white floor is
+1.18 uV/rtHz and the flicker corner 263 Hz; the fit lies within 0.7 % of .noise at every corner.
+Meeting the stretch row of 1 uV/rtHz needs a larger OTA input pair and mirror devices, or more
+current.
+
+### 7.4 Slow supply ramp
+
+`make cal-1ms` powers up and calibrates on a 1 ms supply ramp at each corner, nominal. The supply
+detector holds the search until the pin reaches about 1.5 V, and the calibration ends on code 33
+at every corner with residuals of 0.052, 0.040 and 0.766 mV at tt, ss_cold and ff_hot. VREF is
+within 1 % 126, 89 and 205 us after the source passes 1.6 V, and its peak before done stays under
+1.9 % above its final value.
+
+## 8. Layout
+
+The matched blocks are drawn by Magic scripts from the kit's device generators (`layout/`), in
+common centroid with dummies, and each is signed off on its own (DRC, LVS, extraction, one row on
+the block). The rest of the macro is not drawn.
+
+| block | contents | area | row on the block | figure |
+|---|---|---|---|---|
+| vref_pair | P1 2 units at the centre, P2 16 around, 24 dummies, wells at A and C | 6,487 um2 | sigma of dVSG at most 0.5 mV | 0.451 mV, met |
+| vref_res | R1, R3a, R3b, R4 as 153 units of 1.41 x 67.7 um interleaved, dummies | 24,756 um2 | sigma/mean of the network's VREF at most 0.1 % | 0.129 %, unmet |
+| ota_inpair | cross-coupled quad with dummies | 906 um2 | sigma of the pair's offset at most 0.8 mV | 0.754 mV, met |
+
+Together the three take 32,149 um2 against the architecture's budget of 0.03 mm2.
+
+![vref_pair](plots/vref_pair_layout.png) ![vref_res](plots/vref_res_layout.png) ![ota_inpair](plots/ota_inpair_layout.png)
+
+## 9. Runs
+
+Every figure above names one of these runs.
+
+| run | what was run | date |
+|---|---|---|
+| CI | `bash .ci/run` on a clean clone, which runs `signoff run` on every configuration in `signoff/` | 2026-12-22 |
+| records | `make records`: the model bench at the three corners, nominal and over 100 samples each, and `model/records.py report` | 2026-12-22 |
+| plots | `make plots`: the benches tc, cal, noise, loop and psrr through `signoff sim`, and the plots of this datasheet | 2026-12-22 |
+| cal-1ms | `make cal-1ms` | 2026-12-22 |
+
+## 10. Rows not met
+
+These rows are listed on the pending list, which CI prints.
+
+| row | limit | best figure | reason |
+|---|---|---|---|
+| TC, stretch | 100 ppm/C | 120.0 ppm/C at ss_cold | the core's curvature at the slow corner |
+| output noise at 1 kHz, stretch | 1 uV/rtHz | 1.35 uV/rtHz | OTA input pair and mirror devices (section 7.3) |
+| resistor network matching, the architecture's allotment | 0.1 % | 0.129 % | out of reach within the area budget after three attempts (note "Core resistor mismatch misses its 0.1 % allotment") |
+
+Supply rejection has no row: ripple near 25 to 32 kHz reaches VREF with up to 5 dB of gain
+(section 6), so a regulator fed by Drovane needs a filtered or quiet supply for the reference.
+The logic takes 153 standard cells after routing against the architecture's 150, of which 36
+are port, clock-tree and hold buffers added by the flow.
