@@ -10,9 +10,10 @@ mirrors only. It replaces a bipolar bandgap where a sub-microamp budget and a sm
 
 The core pair, its resistors and the OTA's input pair are drawn (Magic scripts in `layout/`), and
 their extracted netlists stand in every bench. The rest is schematic, with junction areas and
-marked wire loads. The logic runs in ngspice through d_cosim with Verilator. What is not met or not
-built yet is listed in `signoff/pending`: the model, the logic's own benches and flow, and the
-datasheet, among others.
+marked wire loads. The logic runs in ngspice through d_cosim with Verilator, has its own
+self-checking bench and reset test, and goes through the stock OpenROAD flow. A Python model
+(`model/`) fits the blocks at each corner and carries the records too long for CI. The datasheet
+is `docs/datasheet.md`. What is not met is listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -59,9 +60,10 @@ the comparator stop, and VREF, held at vss until then, rises once.
 
 ## Results
 
-Run: `bash .ci/run` on a clean clone of commit 1076a3e with an empty HOME (2026-12-22): SIGNOFF
-OPEN for drovane and vref_res, SIGNOFF PASS for vref_pair and ota_inpair, with every open item on
-`signoff/pending`. The three drawn blocks are extracted in every bench; the other cells are
+Run: `bash .ci/run` on a clean clone of commit ad5df5a with an empty HOME (2026-12-22): SIGNOFF
+PASS for drovane, vref_pair and ota_inpair, SIGNOFF OPEN for vref_res, with every open item on
+`signoff/pending` (the resistor array's own matching row, and the two stretch rows, which gate
+nothing). The three drawn blocks are extracted in every bench; the other cells are
 schematics with junction areas and marked wire loads. Nominal runs per corner; "30 samples" are
 signoff's fixed-seed mismatch runs. Figures from each run's log.
 
@@ -83,12 +85,16 @@ signoff's fixed-seed mismatch runs. Figures from each run's log.
 | start-up, 10 us and 1 ms ramps, 10 samples each (1 every sample) | 1 | 1 | 1 | yes |
 | start from the false state of the plan's second review (project's row) | 1 | 1 | 1 | yes |
 | output noise at 1 kHz (stretch: at most 1 uV/rtHz) | 1.35 | 1.37 | 1.38 | stretch no |
-| model against the transistors; logic bench; reset test; flow | - | - | - | not built, pending |
+| model VREF against the transistors, worst over 0 to 70 C (at most 1.5 mV) | 0.043 mV | 0.070 mV | 0.043 mV | yes |
+| logic bench, failed checks of 1,835,022 (at most 0) | 0 | - | - | yes |
+| reset test, unknown outputs over 444 samples (at most 0) | 0 | - | - | yes |
+| flow: routing violations; worst setup and hold slack over ss 100 C 1.60 V and ff -40 C 1.95 V with a 5 % derate | 0; 596.93 ns, 0.118 ns | - | - | yes |
 
-Every `cal` run (93) printed core_ok = 1 after done. The planted circuit fault (the output-side
-Miller plate switch on the wrong phase) fails the loop's phase margin, and the planted layout
-fault (the input quad's lower row wired like its upper row) fails LVS; both were caught in this
-run. `tc` powers up the analog copy at each temperature with the calibrated code held; `line`
+Every `cal` run (93) printed core_ok = 1 after done. The planted faults were all caught in this
+run: the output-side Miller plate switch on the wrong phase fails the loop's phase margin, the
+start-up's sense device with its drain on C moves VREF 50 to 53 mV away from the model, the search
+that ends one bit early fails the logic bench (91,720 failed checks), and the input quad's lower
+row wired like its upper row fails LVS. `tc` powers up the analog copy at each temperature with the calibrated code held; `line`
 reads VREF after rests long enough for it to settle after the supply's ramp (waveforms read at tt).
 
 The search reaches the best code of a sweep of every code in the same sample, or its neighbour,
@@ -117,6 +123,13 @@ Records too long for CI, from `signoff sim signoff/drovane.toml cal --at tramp=1
 the commands of `make cal-1ms` (2026-12-22, the circuit of the CI run): on a 1 ms supply ramp the supply
 detector holds the search until the pin reaches about 1.5 V, and the calibration ends on code 33, 33 and 33 with residuals of 0.052, 0.040 and 0.766 mV at tt, ss_cold and ff_hot, VREF within 1 % 126, 89 and 205 us after the source passed 1.6 V, and VREF's peak before done at most 1.9 %.
 
+The model's records (`make records`, 2026-12-22) are in the datasheet, section 7. Over 10,000
+draws a corner from the mismatch fitted over 100 samples, the residual stays within 1 mV in all
+but one draw at ff_hot (worst 1.09 mV), and VREF spreads by 0.50 % at tt (3 sigma 1.5 %; the
+transistors over the same samples 0.45 %). With the code from 27 C held, 2 draws in 10,000 exceed
+200 ppm/C at ss_cold. The silicon TC estimate with the kit card's resistor coefficients is 95.8,
+70.2 and 121.5 ppm/C at tt, ss_cold and ff_hot.
+
 ## Commands
 
     make          # build the logic (Verilator through ngspice's vlnggen), the layouts and the
@@ -125,8 +138,14 @@ detector holds the search until the pin reaches about 1.5 V, and the calibration
     make check    # what CI runs: build, the scripts' tests, `signoff run` on each configuration
                   # in signoff/, print signoff/pending; fails on SIGNOFF FAIL or ERROR
     make cal-1ms  # the calibration on a 1 ms supply ramp at every corner (build/records/)
+    make model-params   # the model bench at each corner; writes model/params/CORNER.json
+    make records  # the model's records: mismatch over 100 samples a corner, yield over 10,000
+                  # draws, TC over mismatch, silicon TC, noise budget (build/records/records.md)
+    make logic-bench    # the Verilator bench of the logic against the model's comparator
+    make reset-test     # the Icarus reset test
+    flow/run.sh   # the logic through the stock OpenROAD flow (build/flow/)
     make block BENCH=sweep CORNER=tt    # one block bench (benches/blocks/blocks.toml)
-    make plots    # docs/plots/cal_tt.png from scripts/plot_cal.py (needs matplotlib)
+    make plots    # the datasheet's curves in docs/plots/ (scripts/plot_*.py, needs matplotlib)
     signoff sim benches/crossings.toml loop --corner ff_hot_low    # a crossing of the corners
     python3 scripts/search_table.py CAL_RUNS SWEEP_RUNS   # search against the best code
     python3 scripts/plot_layout.py build/gds/CELL.gds docs/plots/CELL_layout.png
@@ -138,11 +157,14 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on
 (`signoff/pending`), which CI prints.
 
 CI (`.ci/run`) installs what it uses and runs `make check`. Its wall time on this 8-core machine was
-1505 s (25 min) in the CI run above.
+1551 s (26 min) in the CI run above. Of the benches added with the model and the logic's views,
+the model bench took 16 to 27 s a corner, the logic bench with its Verilator build 10 s and the
+flow 91 s (from the times of their run folders' files).
 
 ## Documents
 
-`doc/design_review.rst`: the review table (each finding of the plan's reviews and of the first
+`docs/datasheet.md`: the datasheet (pins, conditions, electrical characteristics, calibration
+timing, curves, the model's records, layouts). `doc/design_review.rst`: the review table (each finding of the plan's reviews and of the first
 cut's review, its failing case, fix, test, result and run). `docs/notes/`: one note a design
 failure met, with its cause and fix, and the notes "Search against the best code", "VREF spread
 by block" and "Crossings of the corners".

@@ -77,30 +77,31 @@ The rows of section 4 hold over these conditions. The corners combine them as li
 The table below gives the least, typical and greatest value of each figure. Typical is the
 nominal run at tt. Least and greatest are taken over the nominal runs at the three corners and,
 where the row is run over mismatch, the 30 fixed-seed samples at each corner. The source column
-says whether a figure comes from the transistors with the drawn blocks extracted (extracted), from
-the schematics alone (schematic) or from the model. The runs are named in section 9.
+says whether a figure comes from the transistors (extracted: the three drawn blocks extracted,
+the other cells schematics with junction areas and wire loads) or from the model. The runs are
+named in section 9.
 
 | parameter | condition | min | typ | max | unit | source | run |
 |---|---|---|---|---|---|---|---|
 | VREF after calibration | nominal, three corners | 0.5964 | 0.5978 | 0.5978 | V | extracted | CI |
 | VREF spread, sigma/mean | 30 samples at tt (limit 0.833) | | 0.358 | | % | extracted | CI |
-| VREF spread, sigma/mean | 10,000 draws at tt | | 0.52 | | % | model | records |
-| residual OTA offset after calibration, magnitude | 30 samples a corner (limit 1 mV) | 0.05 | 0.055 | 0.748 | mV | extracted | CI |
+| VREF spread, sigma/mean | 10,000 draws a corner | 0.497 | 0.502 | 0.506 | % | model | records |
+| residual OTA offset after calibration, magnitude | nominal and 30 samples a corner (limit 1 mV) | 0.001 | 0.055 | 0.748 | mV | extracted | CI |
 | OTA offset before calibration | nominal | -1.60 | -0.71 | -0.42 | mV | extracted | CI |
-| trim step, input-referred | nominal, 27 C | 0.72 | 0.82 | 0.97 | mV | model | records |
+| trim step, input-referred | nominal, at the corner's temperature | 0.72 | 0.82 | 0.97 | mV | model | records |
 | temperature coefficient, box, 0 to 70 C | code from 27 C held (limit 200) | 86.6 | 86.6 | 120.0 | ppm/C | extracted | CI |
-| temperature coefficient, silicon estimate | kit card's res_xhigh_po coefficients | | | | ppm/C | model | records |
+| temperature coefficient, silicon estimate | code from 27 C held, kit card's res_xhigh_po coefficients | 70.2 | 95.8 | 121.5 | ppm/C | model | records |
 | line sensitivity, 1.6 to 1.98 V | mid-scale code (limit 3) | 0.009 | 0.014 | 0.058 | %/V | extracted | CI |
-| VREF within 1 % and done, from the supply source at 1.6 V | 10 us ramp (limit 250) | 189.3 | 194.1 | 201.5 | us | extracted | CI |
-| supply current after done, clock stopped | (limit 4 at tt) | 2.12 | 2.42 | 2.98 | uA | extracted | CI |
-| VREF peak before done, over final | power-up, 30 samples a corner (limit 110) | | | 109.1 | % | extracted | CI |
+| VREF within 1 % and done, from the supply source at 1.6 V | 10 us ramp, nominal and 30 samples a corner (limit 250) | 188.3 | 194.1 | 201.5 | us | extracted | CI |
+| supply current after done, clock stopped | nominal and 30 samples a corner (limit 4 at tt) | 2.08 | 2.42 | 3.05 | uA | extracted | CI |
+| VREF's peak before done, against its final value | power-up, nominal and 30 samples a corner (limit 110) | 3.6 | 6.2 | 9.1 | % | extracted | CI |
 | loop phase margin | VREF loaded (limit 45) | 63.3 | 64.1 | 66.6 | deg | extracted | CI |
 | loop gain margin | | 24.0 | 24.4 | 25.0 | dB | extracted | CI |
 | loop gain at DC | | 68.7 | 74.1 | 74.1 | dB | extracted | CI |
 | output noise density | 1 kHz (stretch 1) | 1.35 | 1.35 | 1.38 | uV/rtHz | extracted | CI |
-| supply rejection, VREF over the supply source | 1 kHz | | | | dB | extracted | plots |
-| supply rejection, worst gain | 1 Hz to 10 MHz | | | | dB | extracted | plots |
-| model VREF against the transistors | 0 to 70 C, mid-scale code (limit 1.5) | | | | mV | model and extracted | CI |
+| supply rejection, VREF over the supply source | 1 kHz, mid-scale code | -21.6 | -20.2 | -18.5 | dB | extracted | plots |
+| supply rejection, worst gain | 1 Hz to 10 MHz, near 25 to 32 kHz | 4.7 | 5.0 | 5.3 | dB | extracted | plots |
+| model VREF against the transistors, worst | 0 to 70 C, mid-scale code, nominal (limit 1.5) | 0.043 | 0.043 | 0.070 | mV | model and extracted | CI |
 | start-up | 10 us and 1 ms ramps, 10 samples a corner | 1 | 1 | 1 | | extracted | CI |
 
 The calibration logic is judged on its own.
@@ -110,8 +111,8 @@ The calibration logic is judged on its own.
 | failed checks of the logic bench | Verilator, against the model's comparator at tt | 0 | | RTL and model | CI |
 | unknown outputs after reset | Icarus | 0 | | RTL | CI |
 | routing violations | OpenROAD, sky130_fd_sc_hd | 0 | | flow | CI |
-| worst setup slack | ss 100 C 1.60 V and ff -40 C 1.95 V, 5 % derate | | ns | flow | CI |
-| worst hold slack | same | | ns | flow | CI |
+| worst setup slack | ss 100 C 1.60 V and ff -40 C 1.95 V, 5 % derate | 596.93 | ns | flow | CI |
+| worst hold slack | same | 0.118 | ns | flow | CI |
 | standard cells | after synthesis, after routing | 123, 153 | | flow | CI |
 
 ## 5. Calibration sequence and timing
@@ -131,6 +132,10 @@ passes WAIT and goes to DONE at mid-scale after 34 clocks. A supply dip that re-
 resets the logic, and the macro calibrates again.
 
 ## 6. Typical curves
+
+The curves come from the plots run (section 9), with the drawn blocks extracted, nominal unless
+the plot says otherwise. The model's curve comes from the nominal model benches of the records
+run, at mid-scale code, with the silicon estimate dashed.
 
 ![VREF against temperature](plots/tc.png)
 
@@ -261,7 +266,7 @@ Every figure above names one of these runs.
 
 | run | what was run | date |
 |---|---|---|
-| CI | `bash .ci/run` on a clean clone, which runs `signoff run` on every configuration in `signoff/` | 2026-12-22 |
+| CI | `bash .ci/run` on a clean clone of commit ad5df5a, which runs `signoff run` on every configuration in `signoff/` (SIGNOFF PASS for drovane) | 2026-12-22 |
 | records | `make records`: the model bench at the three corners, nominal and over 100 samples each, and `model/records.py report` | 2026-12-22 |
 | plots | `make plots`: the benches tc, cal, noise, loop and psrr through `signoff sim`, and the plots of this datasheet | 2026-12-22 |
 | cal-1ms | `make cal-1ms` | 2026-12-22 |
