@@ -100,17 +100,24 @@ def echoed(text, tag, width):
 
 def bench_res(work, header, netlist, va, vc, vr):
     run_deck("res", work, header, netlist, {"va": va, "vc": vc, "vr": vr})
+    temps, values = res_values(work)
+    return {name: dm.Resistor.fit(temps, values[name]) for name in values}
+
+
+def res_values(work):
+    """Each resistor against temperature, from the res bench's currents at its node voltages."""
+    deck = (work / "res_run.sp").read_text()
+    found = {k: float(v) for k, v in re.findall(r"\b(va|vc|vr)=([-+0-9.eE]+)", deck)}
+    if set(found) != {"va", "vc", "vr"}:
+        raise BenchError("res: node voltages not found in its deck")
+    va, vc, vr = found["va"], found["vc"], found["vr"]
     temps, cols = load_columns(work / "res.txt", 5)
     i_a, i_ap, i_b, i_c, i_r = (cols[:, k] for k in range(5))
-    r1 = (va - vc) / i_c
-    r3a = va / -(i_a + i_ap)
-    r3b = va / -(i_b + i_c)
-    r4 = vr / -i_r
-    rt = 0.5e-3 / i_ap
-    if np.any(np.array([r1, r3a, r3b, r4, rt]) <= 0):
+    values = {"r1": (va - vc) / i_c, "r3a": va / -(i_a + i_ap), "r3b": va / -(i_b + i_c),
+              "r4": vr / -i_r, "rt": 0.5e-3 / i_ap}
+    if any(np.any(v <= 0) for v in values.values()):
         raise BenchError("res: a resistor read non-positive")
-    return {name: dm.Resistor.fit(temps, values) for name, values in
-            (("r1", r1), ("r3a", r3a), ("r3b", r3b), ("r4", r4), ("rt", rt))}
+    return temps, values
 
 
 def bench_pair(work, header, netlist, i0):
@@ -179,7 +186,7 @@ def bench_ota(work, header, netlist, core):
     if trim_temps != [0.0, 27.0, 70.0] or any(len(trim[t]) != dm.CODES for t in trim_temps):
         raise BenchError("ota: trim table incomplete")
     tables = [[trim[t][c] - trim[t][dm.MID] for c in range(dm.CODES)] for t in trim_temps]
-    return dm.Ota(t_off, cols[:, 0], trim_temps, tables), {t: trim[t][dm.MID] for t in trim_temps}
+    return dm.Ota(t_off, cols[:, 0], trim_temps, tables)
 
 
 def bench_truth(work, header, netlist):
@@ -306,27 +313,21 @@ def build(work, header, netlist, vdd, corner):
     res = bench_res(work, header, netlist, 1.0, 0.89, 0.6)
     i0 = 0.111 / res["r1"].value(dm.T_REF)
     p1, p2, pair_err = bench_pair(work, header, netlist, i0)
-    va = float(p1.vsg(i0, dm.T_REF))
-    vc = float(p2.vsg(i0, dm.T_REF))
-    sweep = bench_mirror(work, header, netlist, va, 0.6)
     temps = list(range(0, 71, 10))
     ideal = dm.Mirror(temps, [1] * 8, [1] * 8, [0.4] * 8, [vdd - 1.25] * 8)
     guess = dm.Core(p1, p2, res["r1"], res["r3a"], res["r3b"], res["r4"], res["rt"], ideal, None)
     op = guess.solve(dm.T_REF, 0.0)
 
-    # again at the solved node voltages
+    # resistors again and the mirror at the solved node voltages; the mirror's ratios are read
+    # along the operating point twice, first that of an ideal mirror, then that of its own
     res = bench_res(work, header, netlist, op["va"], op["vb"] - op["i2"] * res["r1"].value(27),
                     op["vref"])
     sweep = bench_mirror(work, header, netlist, op["va"], op["vref"])
     guess = dm.Core(p1, p2, res["r1"], res["r3a"], res["r3b"], res["r4"], res["rt"], ideal, None)
-    mirror = reduce_mirror(sweep, guess, temps)
-    core = dm.Core(p1, p2, res["r1"], res["r3a"], res["r3b"], res["r4"], res["rt"], mirror, None,
-                   corner)
-    mirror = reduce_mirror(sweep, core, temps)
-    core.mirror = mirror
-
-    ota, raw = bench_ota(work, header, netlist, core)
-    core.ota = ota
+    core = dm.Core(p1, p2, res["r1"], res["r3a"], res["r3b"], res["r4"], res["rt"],
+                   reduce_mirror(sweep, guess, temps), None, corner)
+    core.mirror = reduce_mirror(sweep, core, temps)
+    core.ota = bench_ota(work, header, netlist, core)
     return core, pair_err
 
 

@@ -192,40 +192,32 @@ class MirrorSweep:
         self.va = float(va)
         self.vr = float(vr)
 
+    def _copy(self, t, copy, i_mp1):
+        """(k2, k3, kb, vg) of one copy at the sweep's temperature t, for I(MP1) = i_mp1."""
+        ia = self.i_a[t][copy]
+        if not ia.min() <= i_mp1 <= ia.max():
+            raise ModelError(f"mirror sweep does not reach {i_mp1:.3g} A")
+        order = np.argsort(ia)
+        vg = float(np.interp(i_mp1, ia[order], self.vg[order]))
+        return (float(np.interp(vg, self.vg, self.i_b[t][copy])) / i_mp1,
+                float(np.interp(vg, self.vg, self.i_r[t][copy])) / i_mp1,
+                float(np.interp(vg, self.vg, self.i_bias[t])) / 4.0 / i_mp1,
+                vg)
+
     def copy_ratios(self, copy, i_mp1, temp_c):
         """(k2, k3) of one copy for I(MP1) = i_mp1, at its own drain voltages."""
-        ratios = []
-        for t in range(len(self.temps)):
-            ia = self.i_a[t][copy]
-            order = np.argsort(ia)
-            vg = float(np.interp(i_mp1, ia[order], self.vg[order]))
-            ratios.append((float(np.interp(vg, self.vg, self.i_b[t][copy])) / i_mp1,
-                           float(np.interp(vg, self.vg, self.i_r[t][copy])) / i_mp1))
-        ratios = np.array(ratios)
-        return (float(np.interp(temp_c, self.temps, ratios[:, 0])),
-                float(np.interp(temp_c, self.temps, ratios[:, 1])))
+        ratios = np.array([self._copy(t, copy, i_mp1)[:2] for t in range(len(self.temps))])
+        return tuple(float(np.interp(temp_c, self.temps, ratios[:, k])) for k in range(2))
 
     def at(self, i_mp1, temp_c, va, vr):
         """(k2, k3, kb, vg) for I(MP1) = i_mp1 with A at va and VREF at vr."""
-        per_temp = []
-        for t in range(len(self.temps)):
-            per_copy = []
-            for copy in range(4):
-                ia = self.i_a[t][copy]
-                if not ia.min() <= i_mp1 <= ia.max():
-                    raise ModelError(f"mirror sweep does not reach {i_mp1:.3g} A")
-                order = np.argsort(ia)
-                vg = float(np.interp(i_mp1, ia[order], self.vg[order]))
-                ib = float(np.interp(vg, self.vg, self.i_b[t][copy]))
-                ir = float(np.interp(vg, self.vg, self.i_r[t][copy]))
-                ibias = float(np.interp(vg, self.vg, self.i_bias[t])) / 4.0
-                per_copy.append((ib / i_mp1, ir / i_mp1, ibias / i_mp1, vg))
-            # bilinear in the drain voltages: copies (-,-), (+,-), (-,+), (+,+)
-            u = (va - (self.va - 0.15)) / 0.30
-            w = (vr - (self.vr - 0.05)) / 0.10
-            weights = [(1 - u) * (1 - w), u * (1 - w), (1 - u) * w, u * w]
-            per_temp.append([sum(wt * c[k] for wt, c in zip(weights, per_copy)) for k in range(4)])
-        per_temp = np.array(per_temp)
+        # bilinear in the drain voltages: copies (-,-), (+,-), (-,+), (+,+)
+        u = (va - (self.va - 0.15)) / 0.30
+        w = (vr - (self.vr - 0.05)) / 0.10
+        weights = [(1 - u) * (1 - w), u * (1 - w), (1 - u) * w, u * w]
+        per_temp = np.array([sum(wt * np.array(self._copy(t, copy, i_mp1))
+                                 for copy, wt in enumerate(weights))
+                             for t in range(len(self.temps))])
         return tuple(float(np.interp(temp_c, self.temps, per_temp[:, k])) for k in range(4))
 
 
@@ -424,11 +416,6 @@ class Core:
     def vref(self, temp_c, delta=None):
         delta = self.ota.offset(temp_c) if delta is None else delta
         return self.solve(temp_c, delta)["vref"]
-
-    def residual_at(self, raw_offset, temp_c):
-        """r(code) for a part whose offset at mid-scale is raw_offset (volts)."""
-        table = self.ota.trim(temp_c)
-        return lambda code: raw_offset + table[code]
 
     def calibrate(self, temp_c, raw_offset=None, table=None):
         """The search at temp_c: (code, residual in volts)."""

@@ -61,13 +61,7 @@ def sample_draws(folder, nominal, nominal_sweep):
         pair.append((at_27(temps, cols[:, 2 * k]) - float(nominal.p1.vsg(current, 27.0)),
                      at_27(temps, cols[:, 2 * k + 1]) - float(nominal.p2.vsg(current, 27.0))))
 
-    va = deck_param(folder / "res_run.sp", "va")
-    vc = deck_param(folder / "res_run.sp", "vc")
-    vr = deck_param(folder / "res_run.sp", "vr")
-    rtemps, rcols = blocks.load_columns(folder / "res.txt", 5)
-    i_a, i_ap, i_b, i_c, i_r = (rcols[:, k] for k in range(5))
-    values = {"r1": (va - vc) / i_c, "r3a": va / -(i_a + i_ap), "r3b": va / -(i_b + i_c),
-              "r4": vr / -i_r, "rt": 0.5e-3 / i_ap}
+    rtemps, values = blocks.res_values(folder)
     res = [at_27(rtemps, values[n]) / getattr(nominal, n).r27 - 1.0
            for n in ("r1", "r3a", "r3b", "r4", "rt")]
 

@@ -9,7 +9,6 @@ build/records/model-CORNER/ and plots the transistors' VREF (points), the model'
 model with the kit card's res_xhigh_po coefficients (dashed) at mid-scale code.
 Run: python3 scripts/plot_model.py
 """
-import pathlib
 import sys
 
 import matplotlib
@@ -17,14 +16,13 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-CORNERS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
+import datasheet_config as dc  # noqa: E402
 
 
 def main():
     fig, ax = plt.subplots(figsize=(8, 5))
-    for corner, colour in CORNERS.items():
-        path = ROOT / "build" / "records" / f"model-{corner}" / "spec" / "model" / corner / "model.txt"
+    for corner, colour in dc.COLOURS.items():
+        path = dc.ROOT / "build" / "records" / f"model-{corner}" / "spec" / "model" / corner / "model.txt"
         try:
             data = np.loadtxt(path, ndmin=2)
         except (OSError, ValueError) as err:
@@ -44,9 +42,7 @@ def main():
     ax.grid(alpha=0.3)
     ax.legend(fontsize=7, ncol=3, loc="lower center")
     fig.tight_layout()
-    out = ROOT / "docs" / "plots" / "model_vref.png"
-    fig.savefig(out, dpi=100)
-    print(f"wrote {out}")
+    dc.save(fig, "model_vref.png")
 
 
 if __name__ == "__main__":
