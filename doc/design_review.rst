@@ -9,7 +9,7 @@ none, the test or run that covers it, and the result with the run that made it.
 
 Runs named in the table:
 
-- *CI run*: ``bash .ci/run`` on a clean clone, commit ad5df5a, 2026-12-22, which runs ``signoff run`` on every
+- *CI run*: ``bash .ci/run`` on a clean clone, commit 2aed585, 2026-12-22, which runs ``signoff run`` on every
   configuration in ``signoff/``. Its figures are the sign-off figures in the README.
 - *Verification runs*: ``signoff sim`` of ``cal`` and of the block bench ``sweep`` on the 30
   samples of each corner that the sign-off run draws, with the three drawn blocks extracted,

@@ -60,7 +60,7 @@ the comparator stop, and VREF, held at vss until then, rises once.
 
 ## Results
 
-Run: `bash .ci/run` on a clean clone of commit ad5df5a with an empty HOME (2026-12-22): SIGNOFF
+Run: `bash .ci/run` on a clean clone of commit 2aed585 with an empty HOME (2026-12-22): SIGNOFF
 PASS for drovane, vref_pair and ota_inpair, SIGNOFF OPEN for vref_res, with every open item on
 `signoff/pending` (the resistor array's own matching row, and the two stretch rows, which gate
 nothing). The three drawn blocks are extracted in every bench; the other cells are
@@ -157,7 +157,7 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on
 (`signoff/pending`), which CI prints.
 
 CI (`.ci/run`) installs what it uses and runs `make check`. Its wall time on this 8-core machine was
-1551 s (26 min) in the CI run above. Of the benches added with the model and the logic's views,
+1411 s (24 min) in the CI run above. Of the benches added with the model and the logic's views,
 the model bench took 16 to 27 s a corner, the logic bench with its Verilator build 10 s and the
 flow 91 s (from the times of their run folders' files).
 

@@ -266,7 +266,7 @@ Every figure above names one of these runs.
 
 | run | what was run | date |
 |---|---|---|
-| CI | `bash .ci/run` on a clean clone of commit ad5df5a, which runs `signoff run` on every configuration in `signoff/` (SIGNOFF PASS for drovane) | 2026-12-22 |
+| CI | `bash .ci/run` on a clean clone of commit 2aed585, which runs `signoff run` on every configuration in `signoff/` (SIGNOFF PASS for drovane) | 2026-12-22 |
 | records | `make records`: the model bench at the three corners, nominal and over 100 samples each, and `model/records.py report` | 2026-12-22 |
 | plots | `make plots`: the benches tc, cal, noise, loop and psrr through `signoff sim`, and the plots of this datasheet | 2026-12-22 |
 | cal-1ms | `make cal-1ms` | 2026-12-22 |
