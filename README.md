@@ -158,8 +158,8 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on
 
 CI (`.ci/run`) installs what it uses and runs `make check`. Its wall time on this 8-core machine was
 1411 s (24 min) in the CI run above. Of the benches added with the model and the logic's views,
-the model bench took 16 to 27 s a corner, the logic bench with its Verilator build 10 s and the
-flow 91 s (from the times of their run folders' files).
+the model bench took 13 to 23 s a corner, the logic bench with its Verilator build 11 s and the
+flow 83 s (from the times of their run folders' files).
 
 ## Documents
 
