@@ -8,9 +8,9 @@
 * Outputs leave the bridge at 0 or 1 V with 20 ns edges and are scaled to the supply by
 * B-sources that return their current to vss, so the logic draws nothing from the analog vdd.
 * 1 kohm and 5 fF set each output's impedance. The vectors' bits go MSB first:
-*   din  = {pgood, cmp, cal_en, rst_n, clk}
+*   din  = {tout, pgood, cmp, cal_en, rst_n, clk}
 *   dout = {fast, done, cmp_en, cmp_clk, crst, cph, cls, trim[5:0]}
-.subckt cal_logic clk rst_n cal_en cmp pgood t5 t4 t3 t2 t1 t0 cls cph crst cmp_clk cmp_en
+.subckt cal_logic clk rst_n cal_en cmp pgood tout t5 t4 t3 t2 t1 t0 cls cph crst cmp_clk cmp_en
 + done fast vdd vss
 
 * ---- inputs: normalise to vdd, then to digital
@@ -19,16 +19,18 @@ Bn_rst  n_rst  0 V = v(rst_n,vss)  / max(v(vdd,vss), 0.2)
 Bn_cal  n_cal  0 V = v(cal_en,vss) / max(v(vdd,vss), 0.2)
 Bn_cmp  n_cmp  0 V = v(cmp,vss)    / max(v(vdd,vss), 0.2)
 Bn_pg   n_pg   0 V = v(pgood,vss)  / max(v(vdd,vss), 0.2)
+Bn_to   n_to   0 V = v(tout,vss)   / max(v(vdd,vss), 0.2)
 Ci_clk  clk    vss 1f
 Ci_rst  rst_n  vss 1f
 Ci_cal  cal_en vss 1f
 Ci_cmp  cmp    vss 1f
 Ci_pg   pgood  vss 1f
-Aadc [n_pg n_cmp n_cal n_rst n_clk] [d_pg d_cmp d_cal d_rst d_clk] cal_logic_in
+Ci_to   tout   vss 1f
+Aadc [n_to n_pg n_cmp n_cal n_rst n_clk] [d_to d_pg d_cmp d_cal d_rst d_clk] cal_logic_in
 .model cal_logic_in adc_bridge in_low=0.45 in_high=0.55 rise_delay=1n fall_delay=1n
 
-* ---- the logic: din = [din_4 .. din_0], dout = [dout_12 .. dout_0]
-Alogic [d_pg d_cmp d_cal d_rst d_clk]
+* ---- the logic: din = [din_5 .. din_0], dout = [dout_12 .. dout_0]
+Alogic [d_to d_pg d_cmp d_cal d_rst d_clk]
 + [d_fast d_done d_cmpen d_cmpclk d_crst d_cph d_cls d_t5 d_t4 d_t3 d_t2 d_t1 d_t0] cal_logic_rtl
 .model cal_logic_rtl d_cosim simulation="$ROOT/build/cal_cosim.so" delay=1n
 

@@ -8,6 +8,7 @@ module cal_sar (
     input  logic       cal_en,   // 1: calibrate at power-up
     input  logic       cmp,      // comparator's latched decision: 1 = OTA output rose
     input  logic       pgood,    // supply detector: 1 = supply high enough to calibrate
+    input  logic       tout,     // clock detector: 1 = no clock edge for some tens of us
     output logic [5:0] trim,     // trim code, offset binary, 32 = zero trim
     output logic       cls,      // 1: OTA output switch closed onto vg
     output logic       cph,      // 1: COMPARE phase (inputs to A and the tap, Cc floated)
@@ -35,6 +36,17 @@ module cal_sar (
     else        psync <= {psync[0], pgood};
   wire pgood_s = psync[1];
 
+  // ------------------------------------------------------- lost clock
+  // tout comes from an analog detector that every clock edge resets, so it
+  // is the one input that acts without a clock. Its rise sets lost at once;
+  // lost holds the outputs at the reset code with the loop closed and done
+  // high until rst_n falls (power-up or re-arm), even after the clock
+  // returns.
+  logic lost;
+  always_ff @(posedge tout or negedge rst_n)
+    if (!rst_n) lost <= 1'b0;
+    else        lost <= 1'b1;
+
   // ------------------------------------------------------- clock gate
   // done rises at a rising edge, is latched in the following low phase, and
   // gclk stays low from then on (no falling edge is lost: the one after the
@@ -43,7 +55,7 @@ module cal_sar (
   logic gclk;
   cal_clkgate u_clkgate (
       .clk (clk),
-      .en  (~done_q),
+      .en  (~(done_q | lost)),
       .gclk(gclk)
   );
 
@@ -151,13 +163,14 @@ module cal_sar (
 
   // Outputs: each is a flop, or a gate of one flop changed on rising edges and
   // one changed on falling edges, which never change together: no glitch.
-  assign trim    = code;
-  assign cph     = cph_p & cph_n;     // rises on a falling edge, falls on a rising edge
-  assign cls     = ~(cph_p | cph_n);  // falls on a rising edge, rises on a falling edge
-  assign crst    = ~cph_p;            // falls as the loop opens, rises before it closes
-  assign cmp_clk = gclk & stb_n;      // enable changed on falling edges only
-  assign cmp_en  = cal_q;             // a flop: cal_en in WAIT, held through the search, 0 at done
-  assign done    = done_q;
-  assign fast    = ~slow_q;
+  // lost overrides them all once, asynchronously.
+  assign trim    = lost ? 6'd32 : code;
+  assign cph     = cph_p & cph_n & ~lost;     // rises on a falling edge, falls on a rising edge
+  assign cls     = ~(cph_p | cph_n) | lost;   // falls on a rising edge, rises on a falling edge
+  assign crst    = ~cph_p | lost;             // falls as the loop opens, rises before it closes
+  assign cmp_clk = gclk & stb_n & ~lost;      // enable changed on falling edges only
+  assign cmp_en  = cal_q & ~lost;             // cal_en in WAIT, held through the search, 0 at done
+  assign done    = done_q | lost;
+  assign fast    = ~slow_q & ~lost;
 
 endmodule
