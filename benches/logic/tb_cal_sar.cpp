@@ -171,6 +171,7 @@ struct Schedule {
 };
 
 static const Outputs kReset{kMidScale, 1, 0, 1, 0, 0, 0, 1, -1};
+static const Outputs kLost{kMidScale, 1, 0, 1, 0, 0, 1, 0, 0};
 
 // ---------------------------------------------------------------------------------------------
 // Harness
@@ -205,7 +206,9 @@ class Bench {
     dut_->cal_en = cal_en;
     dut_->pgood  = pgood;
     dut_->cmp    = 0;
+    dut_->tout   = 0;
     in_reset_    = true;
+    lost_        = false;
     high_        = false;
     evaluate("power-up");
     for (int i = 0; i < 4; ++i) half();
@@ -216,12 +219,14 @@ class Bench {
     dut_->rst_n = 1;
     in_reset_   = false;
     edge_       = 0;
-    evaluate("rst_n rises");
+    if (dut_->tout) lose(false);
+    evaluate(dut_->tout ? "rst_n rises with tout high" : "rst_n rises");
   }
 
   void assert_reset() {
     dut_->rst_n = 0;
     in_reset_   = true;
+    lost_       = false;
     evaluate("rst_n falls");
   }
 
@@ -231,11 +236,28 @@ class Bench {
     evaluate("pgood changes");
   }
 
+  void set_tout(bool tout) {
+    dut_->tout = tout;
+    if (tout && !in_reset_ && !lost_) lose(false);
+    evaluate(tout ? "tout rises" : "tout falls");
+  }
+
   void half() {
     high_     = !high_;
     dut_->clk = high_;
     if (high_ && !in_reset_) ++edge_;
+    if (!high_) gclk_lost_ = 0;
     evaluate(high_ ? "rising edge" : "falling edge");
+  }
+
+  // A rising clock edge and the rise of tout in one evaluation
+  void rise_with_tout() {
+    high_      = true;
+    dut_->clk  = 1;
+    dut_->tout = 1;
+    if (!in_reset_) ++edge_;
+    if (!in_reset_ && !lost_) lose(true);
+    evaluate("rising edge with tout");
   }
 
   // Clock until the sample after the given edge and phase
@@ -283,7 +305,11 @@ class Bench {
     dut_->eval();
 
     const Outputs got  = read();
-    const Outputs want = in_reset_ ? kReset : schedule_.expect(edge_, high_);
+    Outputs want = in_reset_ ? kReset : schedule_.expect(edge_, high_);
+    if (lost_) {
+      want      = kLost;
+      want.gclk = gclk_lost_;
+    }
     const int *got_bits  = &got.trim;
     const int *want_bits = &want.trim;
     for (int i = 0; i < 9; ++i) {
@@ -291,9 +317,18 @@ class Bench {
       tally_.check(got_bits[i] == want_bits[i],
                    name_ + ": " + kNames[i] + " = " + std::to_string(got_bits[i]) +
                        ", expected " + std::to_string(want_bits[i]) + " at " + event +
-                       (in_reset_ ? " in reset" : "") + ", edge " + std::to_string(edge_) +
+                       (in_reset_ ? " in reset" : "") + (lost_ ? " lost" : "") + ", edge " +
+                       std::to_string(edge_) +
                        (high_ ? " high" : " low"));
     }
+  }
+
+  // Outputs forced from here to the next rst_n fall. A clock pulse already high runs to its
+  // falling edge. A rise of tout with the rising edge leaves gclk unchecked in that pulse, since
+  // in silicon the gate's latch closes as its enable moves.
+  void lose(bool with_edge) {
+    lost_      = true;
+    gclk_lost_ = with_edge ? -1 : (high_ ? schedule_.expect(edge_, high_).gclk : 0);
   }
 
   const Table &table_;
@@ -304,7 +339,9 @@ class Bench {
   Schedule schedule_;
   double x_mv_   = 0.0;
   bool in_reset_ = true;
+  bool lost_     = false;
   bool high_     = false;
+  int gclk_lost_ = 0;
   int edge_      = 0;
   int cmp_q_     = 0;
   int strobe_    = 0;
@@ -405,6 +442,75 @@ static void case_release_high(const Table &table, Tally &tally, double x_mv) {
   bench.check_final(schedule.trial[6]);
 }
 
+// Where tout rises: the edge and phase it follows (edge -1: before any clock edge), or with the
+// rising edge itself
+struct LostPoint {
+  int edge;
+  bool high;
+  bool with_edge;
+};
+
+// After the rise of tout: the clock stopped, then back with tout still high, tout falls and the
+// clock runs on, then rst_n low and high for a whole calibration on another offset
+static void lost_then_rearm(Bench &bench, const Table &table, bool cal_en, double x2_mv) {
+  bench.stop(50);
+  for (int i = 0; i < 6; ++i) bench.half();
+  bench.set_tout(false);
+  for (int i = 0; i < 2 * (kWaitEnd + kSearch + kFinal + kAfter); ++i) bench.half();
+  bench.set_pgood(true);
+
+  bench.assert_reset();
+  for (int i = 0; i < 7; ++i) bench.half();
+  bench.set_offset(x2_mv);
+  Schedule schedule = calibration(table, x2_mv);
+  schedule.cal_en   = cal_en;
+  bench.release(schedule);
+  bench.run_to_end();
+  bench.check_final(cal_en ? schedule.trial[6] : kMidScale);
+}
+
+// tout rises at the given point of a calibration, or of WAIT with cal_en low
+static void case_lost(const Table &table, Tally &tally, double x_mv, double x2_mv, bool cal_en,
+                      bool pgood, LostPoint point) {
+  const std::string where =
+      point.edge < 0 ? "before any edge"
+                     : std::string(point.with_edge ? "with" : "after") + " edge " +
+                           std::to_string(point.edge) + (point.high ? " high" : " low");
+  const std::string kind = std::string(cal_en ? "" : "cal_en low, ") +
+                           (pgood ? "" : "pgood low, ") + "tout " + where;
+  Bench bench(table, tally, label(kind.c_str(), x_mv));
+  Schedule schedule = calibration(table, x_mv, pgood ? kWaitEnd : 1 << 20);
+  schedule.cal_en   = cal_en;
+  bench.power_on(x_mv, cal_en, pgood);
+  bench.release(schedule);
+  if (point.with_edge) {
+    bench.run_to(point.edge - 1, false);
+    bench.rise_with_tout();
+  } else {
+    if (point.edge >= 0) bench.run_to(point.edge, point.high);
+    bench.set_tout(true);
+  }
+  lost_then_rearm(bench, table, cal_en, x2_mv);
+}
+
+// tout already high as rst_n rises, at power-up and at a re-arm, the clock missing throughout
+static void case_lost_at_release(const Table &table, Tally &tally, double x_mv, double x2_mv,
+                                 bool cal_en) {
+  Bench bench(table, tally,
+              label(cal_en ? "tout high at release" : "cal_en low, tout high at release", x_mv));
+  Schedule schedule = calibration(table, x_mv);
+  schedule.cal_en   = cal_en;
+  bench.power_on(x_mv, cal_en, true);
+  bench.set_tout(true);
+  bench.stop(20);
+  bench.release(schedule);
+  bench.stop(20);
+  bench.assert_reset();
+  bench.stop(20);
+  bench.release(schedule);
+  lost_then_rearm(bench, table, cal_en, x2_mv);
+}
+
 int main(int argc, char **argv) {
   if (argc != 2) {
     std::fprintf(stderr, "usage: %s COMPARATOR_TABLE\n", argv[0]);
@@ -455,6 +561,30 @@ int main(int argc, char **argv) {
   }
 
   case_release_high(table, tally, 1.23);
+
+  // Clock lost: before any edge, in WAIT, before and after the reset's release, in the pgood
+  // hold, REFRESH, COMPARE (first clock, before, with, in and between the strobes), FINAL and
+  // after done
+  const std::vector<LostPoint> lost_points{
+      {-1, false, false},            {1, true, false},              {1, false, false},
+      {2, true, false},              {10, true, false},             {25, false, false},
+      {kWaitEnd + 1, false, false},  {kWaitEnd + 10, true, false},  {kWaitEnd + 12, true, false},
+      {kWaitEnd + 13, false, false}, {kWaitEnd + 13, true, false},  {kWaitEnd + 14, true, true},
+      {kWaitEnd + 14, true, false},  {kWaitEnd + 14, false, false}, {kWaitEnd + 15, true, true},
+      {kWaitEnd + 15, true, false},  {kWaitEnd + 15, false, false}, {kWaitEnd + 46, true, false},
+      {kWaitEnd + 47, false, false}, {kWaitEnd + 48, true, false},  {kWaitEnd + 49, false, false},
+      {kWaitEnd + 50, true, false},  {kWaitEnd + 60, false, false}};
+  for (const LostPoint &point : lost_points) {
+    case_lost(table, tally, -11.7, 4.45, true, true, point);
+    case_lost(table, tally, 17.9, -3.1, true, true, point);
+  }
+  for (const LostPoint &point : std::vector<LostPoint>{{36, true, false}, {50, false, false}})
+    case_lost(table, tally, 7.3, -11.7, true, false, point);
+  for (const LostPoint &point : std::vector<LostPoint>{
+           {-1, false, false}, {10, true, false}, {30, false, false}, {kWaitEnd, true, true},
+           {kWaitEnd, true, false}, {kWaitEnd + 10, false, false}})
+    case_lost(table, tally, 5.0, 5.0, false, true, point);
+  for (bool cal_en : {true, false}) case_lost_at_release(table, tally, -11.7, 4.45, cal_en);
 
   std::printf("checks = %ld\n", tally.checks);
   std::printf("failures = %ld\n", tally.failures);

@@ -13,6 +13,7 @@ module tb_reset;
   logic       cal_en = 1'bx;
   logic       cmp    = 1'bx;
   logic       pgood  = 1'bx;
+  logic       tout   = 1'bx;
   logic [5:0] trim;
   logic       cls, cph, crst, cmp_clk, cmp_en, done, fast;
 
@@ -55,7 +56,8 @@ module tb_reset;
   always @(posedge done) done_rises++;
 
   // rst_n falls first, then the clock and the other inputs become known one at a time. After
-  // done rst_n falls again for a second calibration.
+  // done rst_n falls again for a second calibration, then with tout high, which releases the
+  // outputs at the reset code with done, and once more with tout low for a third calibration.
   initial begin
     #3000;
     rst_n = 1'b0;
@@ -64,7 +66,9 @@ module tb_reset;
     #2900 run_clock = 1;
     #6100 cal_en = 1'b1;
     sample();
-    #4000 pgood = 1'b1;
+    #2000 tout = 1'b0;
+    sample();
+    #2000 pgood = 1'b1;
     sample();
     #5000 rst_n = 1'b1;
     sample();
@@ -79,8 +83,31 @@ module tb_reset;
 
     wait (done === 1'b1);
     repeat (20) @(posedge clk);
+    #300 rst_n = 1'b0;
+    sample();
+    #200 tout = 1'b1;
+    sample();
+    repeat (3) @(posedge clk);
+    #300 rst_n = 1'b1;
+    sample();
+    if (done !== 1'b1 || trim !== 6'd32 || cmp_en !== 1'b0)
+      $fatal(1, "tb_reset: tout high at reset, done %b, code %0d", done, trim);
+    repeat (20) @(posedge clk);
+    #300 tout = 1'b0;
+    sample();
+    repeat (20) @(posedge clk);
+    if (done !== 1'b1 || trim !== 6'd32 || cmp_en !== 1'b0)
+      $fatal(1, "tb_reset: tout fallen, done %b, code %0d", done, trim);
+    #300 rst_n = 1'b0;
+    sample();
+    repeat (3) @(posedge clk);
+    #300 rst_n = 1'b1;
+    sample();
+
+    wait (done === 1'b1);
+    repeat (20) @(posedge clk);
     #500;
-    if (done_rises != 2 || trim !== 6'd40)
+    if (done_rises != 4 || trim !== 6'd40)
       $fatal(1, "tb_reset: %0d calibrations ended, code %0d", done_rises, trim);
     $display("samples = %0d", samples);
     $display("unknown_outputs = %0d", unknown_outputs);
