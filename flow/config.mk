@@ -7,7 +7,7 @@ export DESIGN_NAME     = cal_sar
 export DESIGN_NICKNAME = cal_sar
 export PLATFORM        = sky130hd
 
-export VERILOG_FILES = rtl/cal_sar.sv flow/cal_clkgate_sky130.v
+export VERILOG_FILES = rtl/cal_sar.sv flow/cal_clkgate_sky130.v flow/cal_setlatch_sky130.v
 export SDC_FILE      = flow/constraint.sdc
 
 # Timing corners: slow at the lowest supply and hot, fast at the highest and cold

@@ -38,14 +38,20 @@ module cal_sar (
 
   // ------------------------------------------------------- lost clock
   // tout comes from an analog detector that every clock edge resets, so it
-  // is the one input that acts without a clock. Its rise sets lost at once;
-  // lost holds the outputs at the reset code with the loop closed and done
-  // high until rst_n falls (power-up or re-arm), even after the clock
-  // returns.
+  // is the one input that acts without a clock. tout high with rst_n high
+  // sets lost at once, and lost holds the outputs at the reset code with the
+  // loop closed and done high until rst_n falls (power-up or re-arm), even
+  // after the clock returns.
+  //
+  // lost is a latch set by the level of tout, not a flop on its rise: a
+  // re-arm without a clock leaves tout high as rst_n rises, and lost must
+  // still be set then.
   logic lost;
-  always_ff @(posedge tout or negedge rst_n)
-    if (!rst_n) lost <= 1'b0;
-    else        lost <= 1'b1;
+  cal_setlatch u_lost (
+      .set  (tout),
+      .rst_n(rst_n),
+      .q    (lost)
+  );
 
   // ------------------------------------------------------- clock gate
   // done rises at a rising edge, is latched in the following low phase, and
