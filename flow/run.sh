@@ -72,9 +72,14 @@ if not classes:
 cells = sum(n for c, n in classes.items() if c not in ("fill_cell", "tap_cell", "endcap_cell"))
 if not classes.get("clock_gate_cell"):
     fail("6_report.json counts no clock-gate cell")
-if "sky130_fd_sc_hd__dlclkp_" not in read(results / "6_final.v"):
-    fail("no sky130_fd_sc_hd__dlclkp in 6_final.v")
-stat = re.search(r"^\s*(\d+)\s+[\d.]+\s+cells\s*$", read(reports / "synth_stat.txt"), re.M)
+final = read(results / "6_final.v")
+for cell in ("sky130_fd_sc_hd__dlclkp_", "sky130_fd_sc_hd__dlrtp_"):
+    if cell not in final:
+        fail(f"no {cell[:-1]} in 6_final.v")
+
+# Yosys may print the area as 1.43E+03
+synth_stat = read(reports / "synth_stat.txt")
+stat = re.search(r"^\s*(\d+)\s+[\d.]+(?:E[+-]?\d+)?\s+cells\s*$", synth_stat, re.M)
 if not stat:
     fail("synth_stat.txt holds no cell count")
 
