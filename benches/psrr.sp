@@ -4,9 +4,10 @@ Drovane psrr: supply rejection from the source to VREF, mid-scale code, closed l
 * ----------------------------------------------------------------------------------------------
 * The fixture's source has no AC value, so Vac (0 V, AC 1) sits in series between the fixture's
 * 1 kohm and the macro's pin. In a series loop the order of the parts does not matter, so this
-* is the source's own ripple fed through the 1 kohm. The gain is VREF over Vac in dB; negative is
-* rejection, and the 1 Hz point stands for DC. The operating point is the closed loop's at
-* mid-scale code, found from the loop bench's node guesses, with the core current checked.
+* is the source's own ripple fed through the 1 kohm. Rejection is Vac over VREF in dB, positive
+* when VREF moves less than the source, and the 1 Hz point stands for DC. The operating point is
+* the closed loop's at mid-scale code, found from the loop bench's node guesses, with the core
+* current checked.
 .include fixture.spice
 .include ../cells/drovane.spice
 Xfix src vdds vref 0 fixture
@@ -42,35 +43,35 @@ ac dec 20 1 10meg
 let cok = op1.core_ok * op1.vref_ok
 if cok > 0
 
-  * gain at the named frequencies
-  let gain_db = db(v(vref))
-  let psrr_dc_db = gain_db[0]
-  meas ac g_1k find gain_db at = 1k
-  meas ac g_10k find gain_db at = 10k
-  meas ac g_100k find gain_db at = 100k
-  let psrr_1k_db = g_1k
-  let psrr_10k_db = g_10k
-  let psrr_100k_db = g_100k
-  echo "psrr_dc_db = $&psrr_dc_db"
-  echo "psrr_1k_db = $&psrr_1k_db"
-  echo "psrr_10k_db = $&psrr_10k_db"
-  echo "psrr_100k_db = $&psrr_100k_db"
+  * rejection at the named frequencies
+  let rejection_db = -db(v(vref))
+  let rejection_dc_db = rejection_db[0]
+  meas ac r_1k find rejection_db at = 1k
+  meas ac r_10k find rejection_db at = 10k
+  meas ac r_100k find rejection_db at = 100k
+  let rejection_1k_db = r_1k
+  let rejection_10k_db = r_10k
+  let rejection_100k_db = r_100k
+  echo "rejection_dc_db = $&rejection_dc_db"
+  echo "rejection_1k_db = $&rejection_1k_db"
+  echo "rejection_10k_db = $&rejection_10k_db"
+  echo "rejection_100k_db = $&rejection_100k_db"
 
   * worst point over the band
   let freq = real(frequency)
   let k = 1
   let kw = 0
-  let n = length(gain_db)
+  let n = length(rejection_db)
   while k < n
-    if gain_db[k] > gain_db[kw]
+    if rejection_db[k] < rejection_db[kw]
       let kw = k
     end
     let k = k + 1
   end
-  let psrr_worst_db = gain_db[kw]
-  let psrr_worst_hz = freq[kw]
-  echo "psrr_worst_db = $&psrr_worst_db"
-  echo "psrr_worst_hz = $&psrr_worst_hz"
+  let rejection_worst_db = rejection_db[kw]
+  let rejection_worst_hz = freq[kw]
+  echo "rejection_worst_db = $&rejection_worst_db"
+  echo "rejection_worst_hz = $&rejection_worst_hz"
 end
 .endc
 .end
