@@ -40,12 +40,15 @@ XMP1 nO cph ccp vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd
 XMD1 nO cphb nO vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * Replica on nL into a replica of the Miller plate (5 pF). What the switches leave on nL comes
 * back to nO through the load mirror with the opposite sign, so only their mismatch is left.
+* The replica is referred to vdd, which nL follows. Referred to vss, it would draw the supply's
+* ripple through the load diode, and the mirror would copy it into nO and hold the OTA output
+* still while the supply moves.
 XMPR nL cph ccr vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMDR nL cphb nL vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCR1 ccr vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCR2 ccr vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCR3 ccr vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCR4 ccr vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCR1 ccr vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCR2 ccr vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCR3 ccr vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCR4 ccr vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * on oout (0.3 to 0.8 V), one minimum lvt NMOS
 XMN2 oout cphb ccn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends calsw

@@ -14,11 +14,12 @@ XML nL nL vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=15 ad=0.87 as=0.87 pd=6.58 p
 XMR nO nL vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * Second stage
-* 40/2 um near weak inversion at 0.6 uA (gm2 about 11 uS), so the output pole gm2 / C(vg) stays
-* well above the loop's unity-gain frequency with the mirror gates on vg. nO sits about 0.1 V
-* above nL at balance, a systematic offset of some -0.5 mV that the trim takes out.
+* 40/2 um near weak inversion. The load, 22/4 um on the bias diode, sinks 0.49 uA at tt (0.43 at
+* ss_cold, 0.56 at ff_hot) for gm2 of 9.1 uS, which keeps the output pole gm2 / C(vg) above the
+* loop's unity-gain frequency with the mirror gates on vg. nO sits about 0.15 V above nL at
+* balance, a systematic offset that the trim takes out.
 XM2 oout nO vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMN2 oout nbf vss vss sky130_fd_pr__nfet_01v8 w=52 l=4 ad=15.08 as=15.08 pd=104.58 ps=104.58
+XMN2 oout nbf vss vss sky130_fd_pr__nfet_01v8 w=22 l=4 ad=6.38 as=6.38 pd=44.58 ps=44.58
 
 * Filter of the second-stage load's gate
 * ib falls as vg rises, so an unfiltered load current is a positive feedback from vg to the
@@ -35,12 +36,13 @@ XMTa ns nb vss vss sky130_fd_pr__nfet_01v8 w=2.15 l=4 ad=0.62 as=0.62 pd=4.88 ps
 XMTb ns nb vss vss sky130_fd_pr__nfet_01v8 w=2.15 l=4 ad=0.62 as=0.62 pd=4.88 ps=4.88
 
 * Miller capacitor and nulling resistor
-* 4 x 1.25 pF MIM; 353 kohm puts the zero near 120 kHz, close to the core's pole at A and B.
+* 4 x 1.25 pF MIM. 634 kohm at tt (539 to 729 kohm over the corners) puts the zero near 50 kHz,
+* whose lead offsets the output pole and the core's pole at A and B.
 XCC1 ccp ccm sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCC2 ccp ccm sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCC3 ccp ccm sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCC4 ccp ccm sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XRZ ccm ccn vss sky130_fd_pr__res_xhigh_po w=0.35 l=52
+XRZ ccm ccn vss sky130_fd_pr__res_xhigh_po w=0.35 l=86
 
 * wire loads, estimated
 Cw_nO nO vss 10f

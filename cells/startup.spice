@@ -8,17 +8,24 @@
 * ratios of copies of the core current, so they hold over corners:
 *   release  I(MD1) > 4/5 of the tail, V(B) - V(C) > n UT ln 4, about 50 mV
 *   re-arm   I(MD1) < 3/5 of the tail (rdy cuts the fourth pull-up), about 15 mV
-* In operation V(B) - V(C) = dVSG is 110 to 135 mV. After release it draws about 48 nA (six
-* units of some 8 nA, an estimate by W/L). At power-up Cst and the dead-core pull-up hold st
+* The dead-core pull-up's leak adds to the pull-ups: 5 nA at ff_hot, where the ratios of the
+* measured currents put release near 80 mV and re-arm near 30 mV. In operation V(B) - V(C) =
+* dVSG is 110 to 126 mV. After release it draws six units, 64 nA at tt (60 nA at ss_cold, 71 nA
+* at ff_hot, psrr bench's operating point). At power-up Cst and the dead-core pull-up hold st
 * high, and the kick holds the OTA's second stage off while MN_st pulls vg.
 .subckt startup vg a b c st rdy kick vdd vss
-* PMOS current units: W/L = 0.5 / 80 um (four 20 um devices in series: the kit's models stop at
-* L = 20.2 um), gate at vg, about 8 nA at the nominal vg, some 1/35 of the branch current.
-XMU1a mu1_1 vg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* PMOS current units: W/L = 0.5 / 160 um (eight 20 um devices in series: the kit's models stop at
+* L = 20.2 um), gate at vg, 10.6 nA at tt (10.0 at ss_cold, 11.9 at ff_hot), some 1/26 of the
+* branch current. The length keeps the start-up's share of the supply current small.
+XMU1a mu1_1 vg vdd   vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMU1b mu1_2 vg mu1_1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMU1c mu1_3 vg mu1_2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMU1d nd vg mu1_3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* NMOS diode and tail (5 units): 0.5 / 20 um each, weak inversion at about 8 nA (W = 0.42 um at L =
+XMU1d mu1_4 vg mu1_3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMU1e mu1_5 vg mu1_4 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMU1f mu1_6 vg mu1_5 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMU1g mu1_7 vg mu1_6 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMU1h nd    vg mu1_7 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* NMOS diode and tail (5 units): 0.5 / 20 um each, weak inversion at about 11 nA (W = 0.42 um at L =
 * 20 um stops ngspice at ss: a BSIM parameter check fails; note "pfet_01v8 and nfet_01v8 at W = 0.42
 * um, L = 20 um stop ngspice at ss")
 XMNd  nd   nd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -27,35 +34,55 @@ XMNt2 tail nd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.
 XMNt3 tail nd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMNt4 tail nd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMNt5 tail nd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* Sense pair: 4/4 um, weak inversion at 40 nA; gates at B and C draw no current
+* Sense pair: 4/4 um, weak inversion at 20 to 40 nA; gates at B and C draw no current
 XMD1  st   b tail vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMD2  vdd  c tail vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Pull-ups on st: three units always, a fourth one cut by rdy (hysteresis)
-XMU2a mu2_1 vg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMU2a mu2_1 vg vdd   vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMU2b mu2_2 vg mu2_1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMU2c mu2_3 vg mu2_2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMU2d st vg mu2_3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMU3a mu3_1 vg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMU2d mu2_4 vg mu2_3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMU2e mu2_5 vg mu2_4 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMU2f mu2_6 vg mu2_5 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMU2g mu2_7 vg mu2_6 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMU2h st    vg mu2_7 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMU3a mu3_1 vg vdd   vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMU3b mu3_2 vg mu3_1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMU3c mu3_3 vg mu3_2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMU3d st vg mu3_3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMU4a mu4_1 vg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMU3d mu3_4 vg mu3_3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMU3e mu3_5 vg mu3_4 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMU3f mu3_6 vg mu3_5 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMU3g mu3_7 vg mu3_6 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMU3h st    vg mu3_7 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMU4a mu4_1 vg vdd   vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMU4b mu4_2 vg mu4_1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMU4c mu4_3 vg mu4_2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMU4d st vg mu4_3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMU5a mu5_1 vg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMU4d mu4_4 vg mu4_3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMU4e mu4_5 vg mu4_4 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMU4f mu4_6 vg mu4_5 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMU4g mu4_7 vg mu4_6 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMU4h st    vg mu4_7 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMU5a mu5_1 vg vdd   vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMU5b mu5_2 vg mu5_1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMU5c mu5_3 vg mu5_2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMU5d u5b vg mu5_3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMU5d mu5_4 vg mu5_3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMU5e mu5_5 vg mu5_4 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMU5f mu5_6 vg mu5_5 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMU5g mu5_7 vg mu5_6 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMU5h u5b   vg mu5_7 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMH   st  rdy u5b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* Dead-core pull-up: 0.5/160 um (eight 20 um devices in series), gate at A. All the other currents
-* here are copies of the core current and vanish with it, so without this a core that collapsed with
-* st low would stay dead (note "The start-up could lock in a dead core"). Half of what a four-device
-* stack measured: with the core dead (A = 0) about 40 to 120 nA over the corners, with A at 0.53 V
-* (the false state) 2 to 35 nA, at the operating point (A = VSG of P1) about 1 pA at ss_cold, 0.1 nA
-* at tt and 5 nA at ff_hot, under the detector's 40 nA tail.
-XMUA1 ua_1 a vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMUA2 ua_2 a ua_1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Dead-core pull-up: 0.5/160 um (eight 20 um devices in series), gates at A and B, which the loop
+* holds equal. All the other currents here are copies of the core current and vanish with it, so
+* without this a core that collapsed with st low would stay dead (note "The start-up could lock in
+* a dead core"). The stack alone, drain at 0.2 V, measured with the core dead (A = 0) 41, 77 and
+* 119 nA at ss_cold, tt and ff_hot, with A at 0.53 V (the false state) 1.8, 12 and 34 nA, at the
+* operating point 2 pA, 0.08 nA and 5 nA, under the detector's tail of 50 to 60 nA.
+* Its 80 um2 of gate couple the supply into the node they sit on. Two of the eight gates are on B,
+* whose impedance is some 3.5 times A's at 30 kHz, so that the ripple reaches the OTA's two inputs
+* nearly equal. The least supply rejection over the band is then 31.4 and 33.7 dB at ss_cold and
+* ff_hot, against 26.4 and 21.8 dB with all eight on A (psrr bench).
+XMUA1 ua_1 b vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMUA2 ua_2 b ua_1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMUA3 ua_3 a ua_2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMUA4 ua_4 a ua_3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMUA5 ua_5 a ua_4 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
