@@ -2,7 +2,7 @@
 #   make         build, then the power-up and calibration at typical (one run, no mismatch)
 #   make check   what CI runs: build, the scripts' tests, `signoff run` on each configuration in
 #                signoff/, print signoff/pending; fails on SIGNOFF FAIL or ERROR
-#   make cal-1ms, make model-params, make records
+#   make cal-1ms, make cal-3ms, make cal-400k, make model-params, make records
 #                records too long for CI (see below)
 #   make plots   the datasheet's curves
 #   make logic-bench, make reset-test (Makefile.logic); flow/run.sh runs the OpenROAD flow
@@ -75,6 +75,23 @@ cal-1ms: build
 	  signoff sim signoff/drovane.toml cal --corner $$c --samples 0 --at tramp=1m \
 	    --out build/records/cal-1ms-$$c; \
 	done 2>&1 | tee build/records/cal-1ms.txt
+
+#   make -j3 cal-3ms   the same on a 3 ms supply ramp, a corner a job: the clock detector must not
+#                      cut the long wait for supply-good short
+.PHONY: cal-3ms
+cal-3ms: cal-3ms-tt cal-3ms-ss_cold cal-3ms-ff_hot
+cal-3ms-%: build
+	mkdir -p build/records
+	set -o pipefail; signoff sim signoff/drovane.toml cal --corner $* --samples 0 --at tramp=3m \
+	  --out build/records/cal-3ms-$* 2>&1 | tee build/records/cal-3ms-$*.txt
+
+#   make cal-400k    power-up and calibration with a 400 kHz clock at ss_cold, nominal: the
+#                    slowest clock against the least detector current
+.PHONY: cal-400k
+cal-400k: build
+	mkdir -p build/records
+	set -o pipefail; signoff sim signoff/drovane.toml cal --corner ss_cold --samples 0 --at fclk=400k \
+	  --out build/records/cal-400k-ss_cold 2>&1 | tee build/records/cal-400k.txt
 
 # The model's fitted parameters at each corner, committed as model/params/CORNER.json (generated:
 # the logic bench reads the comparator table from tt.json)

@@ -8,13 +8,14 @@ Drovane cal: the whole macro powering up and calibrating, logic acting, one run 
 .include fixture.spice
 .include ../cells/drovane.spice
 .param tramp = 10u
-.csparam tend = {tramp + 290u}
+.param fclk  = 500k
+.csparam tend = {tramp + 145 / fclk}
 .csparam t16c = {tramp * min(1, 1.6 / vdd)}
 Xfix src vdd vref 0 fixture tr={tramp}
 Xdut vdd 0 clk src vref done drovane
 
-* 500 kHz clock at the source's level, 20 ns edges
-Vclk clk 0 pulse(0 {vdd} 1u 20n 20n 0.98u 2u)
+* clock at the source's level, 20 ns edges
+Vclk clk 0 pulse(0 {vdd} {0.5 / fclk} 20n 20n {0.5 / fclk - 20n} {1 / fclk})
 
 .options savecurrents=0 method=gear
 .save v(vref) v(done) v(src) v(vdd) v(xdut.a) v(xdut.b) v(xdut.xan.xcore.c) v(xdut.vg)

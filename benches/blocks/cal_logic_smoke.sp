@@ -41,25 +41,25 @@ Vrst rst_n 0 PWL(0 0 20u 0 20.02u {vdd} 100u {vdd} 100.02u 0 104u 0 104.02u {vdd
 + 290u {vdd} 290.02u 0 295u 0 295.02u {vdd})
 Vcal cal_en 0 PWL(0 {vdd} 292u {vdd} 292.02u 0)
 
-* pgood tied to the supply: the supply is good from the start
-Xlogic clk rst_n cal_en cmp vdd t5 t4 t3 t2 t1 t0 cls cph crst cmp_clk cmp_en done fast vdd 0 cal_logic
+* pgood tied to the supply: the supply is good from the start; tout tied low
+Xlogic clk rst_n cal_en cmp vdd 0 clk_n t5 t4 t3 t2 t1 t0 cls cph crst cmp_clk cmp_en done fast vdd 0
++ cal_logic
 
 * ---- behavioural OTA and comparator
 * code read from the trim pins, each judged at vdd/2
-Bcode code 0 V = 32*u(v(t5)/max(v(vdd),0.2)-0.5) + 16*u(v(t4)/max(v(vdd),0.2)-0.5)
-+ + 8*u(v(t3)/max(v(vdd),0.2)-0.5) + 4*u(v(t2)/max(v(vdd),0.2)-0.5)
-+ + 2*u(v(t1)/max(v(vdd),0.2)-0.5) + u(v(t0)/max(v(vdd),0.2)-0.5)
+Bcode code 0 V = 32*u(v(t5)/{vdd}-0.5) + 16*u(v(t4)/{vdd}-0.5)
++ + 8*u(v(t3)/{vdd}-0.5) + 4*u(v(t2)/{vdd}-0.5)
++ + 2*u(v(t1)/{vdd}-0.5) + u(v(t0)/{vdd}-0.5)
 * OTA output rises (decision 1) while the code is below c0 + 0.5
 Bdec dec 0 V = u({c0} + 0.5 - v(code))
-Bstb stb 0 V = v(cmp_clk)/max(v(vdd),0.2)
+Bstb stb 0 V = v(cmp_clk)/{vdd}
 Acmpin [dec stb] [d_dec d_stb] bench_in
 .model bench_in adc_bridge in_low=0.5 in_high=0.5 rise_delay=1n fall_delay=1n
 * strobe and SR latch: the decision is taken on the rising edge of cmp_clk and held
 Alatch d_dec d_stb null null d_q null bench_latch
 .model bench_latch d_dff clk_delay=5n set_delay=5n reset_delay=5n ic=0
-Acmpout [d_q] [a_q] bench_out
-.model bench_out dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=20n t_fall=20n
-Bcmp cmp 0 V = v(vdd)*v(a_q)
+Acmpout [d_q] [cmp] bench_out
+.model bench_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=20n t_fall=20n
 
 .save v(vdd) v(rst_n) v(cmp) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(cls) v(cph) v(crst)
 + v(cmp_clk) v(cmp_en) v(done)
