@@ -11,5 +11,5 @@ gives the solver a second solution, which it found at that step.
 Fix: the bridge drives only the gates of kit inverters on the macro's vdd and vss, and those
 inverters drive the analog nets; each input passes through a kit gate on vdd and vss to a bridge
 with fixed thresholds, so no source follows or divides by v(vdd). The same command then ran
-every sample whole: nominal code 33 and 0.054 mV, sample 70001 code 36 and 0.408 mV, sample
-70002 code 34 and 0.147 mV.
+every sample whole: nominal code 33 and 0.055 mV, sample 70001 code 36 and 0.407 mV, sample
+70002 code 34 and 0.148 mV.
