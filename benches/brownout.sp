@@ -18,7 +18,7 @@ Vclk clk 0 pulse(0 {vdd} 1u 20n 20n 0.98u 2u)
 .save v(vref) v(done) v(src) v(vdd) v(xdut.a) v(xdut.b) v(xdut.t5) v(xdut.t4) v(xdut.t3)
 + v(xdut.t2) v(xdut.t1) v(xdut.t0)
 .control
-tran 50n 650u uic
+tran 250n 650u uic
 let dba = v(xdut.b) - v(xdut.a)
 * done against the supply, so that the dip itself does not read as a reset
 let dn = v(done) / max(v(vdd), 0.2)

@@ -15,19 +15,26 @@ Xfix src vdd vref 0 fixture tr={tramp}
 Xdut vdd 0 clk src vref done drovane
 
 * clock at the source's level, 20 ns edges
-Vclk clk 0 pulse(0 {vdd} {0.5 / fclk} 20n 20n {0.5 / fclk - 20n} {1 / fclk})
+* It stops low 40 us before the end, after done, so that the supply current is read with the
+* clock stopped. A done after the stop would be the clock detector's, so it gives no figure.
+.param nclk = {floor((tramp + 145 / fclk - 40u) * fclk - 0.5)}
+.csparam tstop = {(floor((tramp + 145 / fclk - 40u) * fclk - 0.5) + 0.5) / fclk}
+Vclk clk 0 pulse(0 {vdd} {0.5 / fclk} 20n 20n {0.5 / fclk - 20n} {1 / fclk} {nclk})
 
 .options savecurrents=0 method=gear
 .save v(vref) v(done) v(src) v(vdd) v(xdut.a) v(xdut.b) v(xdut.xan.xcore.c) v(xdut.vg)
 + v(xdut.cls) v(xdut.cph) v(xdut.xan.oout) v(xdut.t5) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1)
 + v(xdut.t0) i(v.xfix.vsrc)
 .control
-tran 50n $&tend uic
+tran 250n $&tend uic
 let dba = v(xdut.b) - v(xdut.a)
 let dbc = v(xdut.b) - v(xdut.xan.xcore.c)
 let t1 = tend - 10u
 let t_done = -1
 meas tran t_done when v(done) = 0.8 rise = 1
+if t_done > tstop
+  let t_done = -1
+end
 if t_done > 0
 
   * final values, averaged over the last 10 us

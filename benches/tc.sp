@@ -43,7 +43,7 @@ Vadone adone   0 {vdd}
 + v(b) v(xdut.xcore.c) v(vref2)
 .control
 option temp = 27
-tran 0.1u 300u uic
+tran 250n 300u uic
 let t_done = -1
 meas tran t_done when v(done) = 0.8 rise = 1
 if t_done > 0

@@ -5,22 +5,14 @@
 * vss; $ROOT is the project's root. The vectors' bits go MSB first:
 *   din  = {tout, pgood, cmp, cal_en, rst_n, clk}
 *   dout = {fast, done, cmp_en, cmp_clk, crst, cph, cls, trim[5:0]}
-.subckt cal_logic clk rst_n cal_en cmp pgood tout clk_n t5 t4 t3 t2 t1 t0 cls cph crst
+.subckt cal_logic clk rst_n cal_en cmp pgood tout t5 t4 t3 t2 t1 t0 cls cph crst
 + cmp_clk cmp_en done fast vdd vss
 
-* clock input, NOR with done
-* The logic gates its clock off at done and needs none until rdy falls, which clears done, so the
-* pin is cut here after done and a clock left running draws no current. clk_n also resets the
-* clock detector's ramps. L = 0.5 um on the done side, which is static: the minimum length
-* leaked some 20 nA after done at ff_hot (clock_low).
-XPc_a     pc       clk      vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XPc_b     clk_n    done     pc    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  ad=0.24 as=0.24 pd=2.26 ps=2.26
-XNc_a     clk_n    clk      vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNc_b     clk_n    done     vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* other inputs, one inverter each
+* analog inputs, one inverter each
 * Each switches at about vdd / 2, and every input is inverted back in the logic's domain. L = 0.5
-* um keeps their leakage after done under 1 nA at ff_hot.
+* um keeps their leakage after done under 1 nA at ff_hot. The clk pin needs no gate here: it
+* reaches the logic's own input buffer and, in the analog part, only the clock detector's reset
+* switches.
 XPi_rst   n_rst    rst_n    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  ad=0.24 as=0.24 pd=2.26 ps=2.26
 XNi_rst   n_rst    rst_n    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPi_cal   n_cal    cal_en   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -33,17 +25,16 @@ XPi_to    n_to     tout     vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  ad=
 XNi_to    n_to     tout     vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * input bridge
-* It reads settled rails only, so its thresholds are fixed, below the least supply at which rdy
+* It reads settled rails and the clk pin only, so its thresholds are fixed, below the least supply at which rdy
 * can be high (the core conducts from about 1 V). Between them the two-state model keeps the
 * last level.
-Aadc [n_to n_pg n_cmp n_cal n_rst clk_n] [e_to e_pg e_cmp e_cal e_rst e_clk] cal_logic_in
+Aadc [n_to n_pg n_cmp n_cal n_rst clk] [e_to e_pg e_cmp e_cal e_rst d_clk] cal_logic_in
 .model cal_logic_in adc_bridge in_low=0.3 in_high=0.6 rise_delay=1n fall_delay=1n
 Ai_to     e_to     d_to     cal_logic_inv
 Ai_pg     e_pg     d_pg     cal_logic_inv
 Ai_cmp    e_cmp    d_cmp    cal_logic_inv
 Ai_cal    e_cal    d_cal    cal_logic_inv
 Ai_rst    e_rst    d_rst    cal_logic_inv
-Ai_clk    e_clk    d_clk    cal_logic_inv
 .model cal_logic_inv d_inverter rise_delay=100p fall_delay=100p
 
 * the logic: din = [din_5 .. din_0], dout = [dout_12 .. dout_0]

@@ -1,11 +1,11 @@
 * ----------------------------------------------------------------------------------------------
 * clock_detector.spice  Drovane missing-clock detector, two ramps
 * ----------------------------------------------------------------------------------------------
-* Copies of the core current ramp two MIM capacitors: rhi rises from vss while the clock is high,
-* rlo falls from vdd while it is low, and the other level resets each, so either level held
-* trips tout. On only while rdy = 1 and done = 0: the logic's clock-lost flop sets on a rising
-* tout and clears on rdy low, so tout must be low whenever rdy rises.
-.subckt clock_detector clk_n rdy done vg tout vdd vss
+* Copies of the core current ramp two MIM capacitors: rhi rises from vss while the clock is low,
+* rlo falls from vdd while it is high, and the other level resets each, so either level held
+* trips tout. The clk pin drives the two reset switches directly. On only while rdy = 1 and
+* done = 0; the logic's clock-lost latch holds done once tout has risen.
+.subckt clock_detector clk rdy done vg tout vdd vss
 
 * enable: off = 1 while rdy = 0 or done = 1
 * L = 0.5 um on these static gates: after done the cell draws 0.02 to 0.04 nA (clock_stop).
@@ -18,9 +18,9 @@ XNob  noff  doneb vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 
 XPon  on    off   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XNon  on    off   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* rhi: source from vg, reset to vss while the clock is low
+* rhi: source from vg, reset to vss while the clock is high
 * Current unit 0.5/160 um (eight 20 um devices in series), gate at vg: 10.1, 11.0 and 12.4 nA
-* at ss_cold, tt and ff_hot (clock_stop, the capacitor's current after the stop).
+* at ss_cold, tt and ff_hot once the loop has settled.
 XUH1  uh1   vg    vdd  vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XUH2  uh2   vg    uh1  vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XUH3  uh3   vg    uh2  vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -30,19 +30,18 @@ XUH6  uh6   vg    uh5  vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 
 XUH7  uh7   vg    uh6  vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XUH8  uh8   vg    uh7  vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XSH   rhi   off   uh8  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 21 x 21 um MIM, about 0.9 pF: trip 61, 56 and 48 us after the last edge at ss_cold, tt and
-* ff_hot, with rhi at 0.61, 0.69 and 0.75 V (clock_stop). A half period at 400 kHz moves a ramp
-* by some 15 mV (11 nA for 1.25 us).
-XCH   rhi   vss   sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+* 30 x 30 um MIM, about 1.8 pF. rhi trips near 0.7 V, half of rlo's swing, and at rdy the
+* start-up's surge drives the unit with up to some 100 nA while vg sits near vss: done 89, 71 and
+* 53 us after rdy at ss_cold, tt and ff_hot (clock_low), after the loop has settled. A half
+* period at 400 kHz moves the ramp by some 8 mV.
+XCH   rhi   vss   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * resets
-XRHc  rhi   clk_n vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRHc  rhi   clk   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRHo  rhi   off   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* rlo: sink mirrored from a second unit, reset to vdd while the clock is high
-* 10.0, 10.7 and 12.1 nA at ss_cold, tt and ff_hot before the trip (clock_low). rlo falls from
-* vdd to about 0.7 V, so its trip is the longer one, but the start-up's surge shortens it: at rdy
-* vg sits near vss and the unit carries up to 58, 87 and 103 nA, and the trip comes 56, 51 and
-* 43 us after rdy (clock_low), once the loop has settled.
+* rlo: sink mirrored from a second unit, reset to vdd while the clock is low
+* 10.0, 10.7 and 12.1 nA at ss_cold, tt and ff_hot. rlo falls from vdd to about 0.7 V: done 96,
+* 90 and 77 us after the clock stops high at ss_cold, tt and ff_hot (clock_stop).
 XUL1  ul1   vg    vdd  vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XUL2  ul2   vg    ul1  vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XUL3  ul3   vg    ul2  vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -58,7 +57,7 @@ XMs   ms    nd    vss  vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 
 XSs   rlo   on    ms   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCL   rlo   vss   sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 * resets
-XRLc  rlo   clk_n vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRLc  rlo   clk   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRLo  rlo   on    vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * trip: tout = NAND(rlo, not rhi)

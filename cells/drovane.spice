@@ -29,7 +29,7 @@ Xsg   a ib cmp_en pgood vdd vss supply_good
 .subckt drovane vdd vss clk cal_en vref done
 Xan  vdd vss vref vg vg a b t5 t4 t3 t2 t1 t0 cls cph crst cmp_clk cmp_en q rdy fast pgood done
 + drovane_analog
-Xlog clk rdy cal_en q pgood tout clk_n t5 t4 t3 t2 t1 t0 cls cph crst cmp_clk cmp_en done fast vdd
+Xlog clk rdy cal_en q pgood tout t5 t4 t3 t2 t1 t0 cls cph crst cmp_clk cmp_en done fast vdd
 + vss cal_logic
-Xdet clk_n rdy done vg tout vdd vss clock_detector
+Xdet clk rdy done vg tout vdd vss clock_detector
 .ends drovane

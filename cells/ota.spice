@@ -14,11 +14,12 @@ XML nL nL vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=15 ad=0.87 as=0.87 pd=6.58 p
 XMR nO nL vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * Second stage
-* 40/2 um near weak inversion. The load, 22/4 um on the bias diode, sinks 0.49 uA at tt (0.43 at
-* ss_cold, 0.56 at ff_hot) for gm2 of 9.1 uS, which keeps the output pole gm2 / C(vg) above the
-* loop's unity-gain frequency with the mirror gates on vg. nO sits about 0.15 V above nL at
-* balance, a systematic offset that the trim takes out.
-XM2 oout nO vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* The load, 22/4 um on the bias diode, sinks 0.49 uA at tt (0.43 at ss_cold, 0.56 at ff_hot).
+* XM2 is 10/4 um, near the current density of the load diode XML, so that nO sits at nL's level
+* at balance: the OTA's offset at the reset code is -0.60 mV at tt and -0.30 mV at ff_hot (cal,
+* before the search), so that VREF released at that code without a search lies within 0.3 % of
+* its calibrated value.
+XM2 oout nO vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMN2 oout nbf vss vss sky130_fd_pr__nfet_01v8 w=22 l=4 ad=6.38 as=6.38 pd=44.58 ps=44.58
 
 * Filter of the second-stage load's gate

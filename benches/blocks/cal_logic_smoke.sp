@@ -42,7 +42,7 @@ Vrst rst_n 0 PWL(0 0 20u 0 20.02u {vdd} 100u {vdd} 100.02u 0 104u 0 104.02u {vdd
 Vcal cal_en 0 PWL(0 {vdd} 292u {vdd} 292.02u 0)
 
 * pgood tied to the supply: the supply is good from the start; tout tied low
-Xlogic clk rst_n cal_en cmp vdd 0 clk_n t5 t4 t3 t2 t1 t0 cls cph crst cmp_clk cmp_en done fast vdd 0
+Xlogic clk rst_n cal_en cmp vdd 0 t5 t4 t3 t2 t1 t0 cls cph crst cmp_clk cmp_en done fast vdd 0
 + cal_logic
 
 * ---- behavioural OTA and comparator

@@ -12,9 +12,13 @@ the detector reset through its own clock inverter. Neither a decoupling capacito
 2 ns clock edges, nor longer channels in the clock buffer brought the count down, and explicit
 wire-load capacitors on the switching nodes raised it.
 
-Fix, in part: one gate on each input (the clock through a NOR with done, so that no clock edge
-reaches the macro after done), one inverter on each output with the inversion done in the logic's
-domain, and the detector's ramps reset by the clock buffer's one output (one ramp to vss, the
-other to vdd): 2846 and 11896 without the detector, 3484 and 14274 with it. A nominal `cal` run
-with the final drivers takes 107 to 114 s of CPU (user time of `signoff sim` over its runs at
-tt and ss_cold), still more than twice the former.
+Fix: one gate on each analog input and one inverter on each output, with the inversions done
+in the logic's domain; the clk pin, a digital input, goes to the logic's bridge directly and in
+the analog part only to the gates of the clock detector's two reset switches (one ramp reset to
+vss, the other to vdd), since any kit gate on the clock path cost some 20 s a run. The macro
+benches with the logic bound their time step at 250 ns instead of 50 ns: `cal` at tt printed the
+same code, VREF within 1 uV and the residual within 0.2 uV with either bound. `cal` stops its
+clock 40 us before its end, after done, which also reads the supply current with the clock
+stopped. One thread on the run's own deck, nominal `cal` at tt: 43 s with the supply-scaled
+sources, 96 s with the NOR on the clock, 57 s with the direct clock and the 250 ns bound (that
+deck had the clock running to the end).
