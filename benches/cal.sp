@@ -11,6 +11,7 @@ Drovane cal: the whole macro powering up and calibrating, logic acting, one run 
 .param fclk  = 500k
 .csparam tend = {tramp + 145 / fclk}
 .csparam t16c = {tramp * min(1, 1.6 / vdd)}
+.csparam t12c = {tramp * min(1, 1.2 / vdd)}
 Xfix src vdd vref 0 fixture tr={tramp}
 Xdut vdd 0 clk src vref done drovane
 
@@ -26,8 +27,12 @@ tran 50n $&tend uic
 let dba = v(xdut.b) - v(xdut.a)
 let dbc = v(xdut.b) - v(xdut.xan.xcore.c)
 let t1 = tend - 10u
+
+* done counts once the source has passed 1.2 V. Below some 0.6 V the logic has not yet read its
+* inputs, and as it first does, a driver's output can be kicked above vdd for a few ns (done at
+* 0.87 V with vdd at 0.61 V, cal on a 1 ms ramp at ff_hot).
 let t_done = -1
-meas tran t_done when v(done) = 0.8 rise = 1
+meas tran t_done when v(done) = 0.8 rise = 1 td = t12c
 if t_done > 0
 
   * final values, averaged over the last 10 us
