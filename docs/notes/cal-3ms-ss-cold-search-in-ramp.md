@@ -7,9 +7,10 @@ code 34 and 0.178 mV), with done at 1.33 and 1.29 V of source.
 
 Cause: the same run on the design before the logic drivers and the clock detector (B-source
 drivers, no detector) gave the same code, residual and done time, so neither the drivers nor the
-detector cut or moved it. Supply-good compares vdd x 11/16 with V(A); while the supply is still
-too low for the loop to regulate, V(A) sits below its working VSG, pgood rises near 1.3 V
-instead of about 1.5 V, and the search decides on a loop 50 mV out of balance.
+detector cut or moved it. Supply-good compares vdd x 11/16 with V(A). The search ended with the
+source at 1.35 V, some 100 us after pgood was read, so pgood rose near 1.3 V rather than about
+1.5 V; with the loop 50 mV out of balance there, V(A) was most likely still below its working
+VSG. The waveforms of V(A) and pgood on this ramp were not read.
 
 Not fixed: the trip needs a reference that does not sag with the unregulated loop, or a check
 that the loop regulates before the search. The slowest ramp that calibrates at every corner is
