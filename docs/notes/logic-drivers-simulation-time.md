@@ -7,8 +7,8 @@ the clock detector, against 46 s with the B-source drivers.
 Cause: every clock edge now switches transistor gates, and ngspice resolves each switching gate
 with some 15 extra time points and a hundred extra Newton iterations. Counted over the first
 60 us of that deck (clock running, the logic in WAIT): 2005 time points and 5426 iterations
-with the B-source drivers; 3148 and 14547 with the inverter buffers alone; 4895 and 18420 with
-the detector reset through its own clock inverter. Neither a decoupling capacitor on vdd, nor
+with the B-source drivers; 3155 and 12575 with the first cut's inverters alone; 4820 and 18090
+with the detector too, reset through its own clock inverter. Neither a decoupling capacitor on vdd, nor
 2 ns clock edges, nor longer channels in the clock buffer brought the count down, and explicit
 wire-load capacitors on the switching nodes raised it.
 
