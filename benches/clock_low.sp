@@ -11,7 +11,7 @@ Drovane clock_low: the clock held low from power-up, cal_en at {cal_en}, VREF re
 
 * nominal calibrated VREF at this corner, chosen by its supply (ss_cold 1.6 V, tt 1.8 V, ff_hot
 * 1.98 V): vref_v of the nominal `cal` run at that corner
-.param vnom = {vdd < 1.7 ? 0.59710 : (vdd < 1.9 ? 0.59750 : 0.59514)}
+.param vnom = {vdd < 1.7 ? 0.59796 : (vdd < 1.9 ? 0.59630 : 0.59315)}
 
 * values for the control section
 .csparam vnomc = {vnom}

@@ -18,7 +18,7 @@ Vi vg vgo dc 0 ac 1
 Ii 0 vg dc 0 ac 0
 * Node guesses from each corner's settled power-up (a self-biased core has a zero-current
 * solution too, which the op must not find)
-.param dno = {vdd < 1.7 ? 0.57 : (vdd > 1.9 ? 0.25 : 0.41)}
+.param dno = {vdd < 1.7 ? 0.64 : (vdd > 1.9 ? 0.38 : 0.52)}
 .param dnl = {vdd < 1.7 ? 0.65 : (vdd > 1.9 ? 0.41 : 0.55)}
 .param dvg = {vdd < 1.7 ? 1.27 : (vdd > 1.9 ? 1.19 : 1.25)}
 .nodeset v(vg)={vdd - dvg} v(vgo)={vdd - dvg} v(a)=1.0 v(b)=1.0 v(xdut.xcore.c)=0.9 v(vref)=0.6

@@ -33,7 +33,7 @@ Vcen   cmp_en  0 0
 Vfast  fast    0 0
 Vadone adone   0 {vdd}
 * node guesses for the analog copy's operating points, as in the loop bench
-.param dno = {vdd < 1.7 ? 0.57 : (vdd > 1.9 ? 0.25 : 0.41)}
+.param dno = {vdd < 1.7 ? 0.64 : (vdd > 1.9 ? 0.38 : 0.52)}
 .param dnl = {vdd < 1.7 ? 0.65 : (vdd > 1.9 ? 0.41 : 0.55)}
 .param dvg = {vdd < 1.7 ? 1.27 : (vdd > 1.9 ? 1.19 : 1.25)}
 .nodeset v(vg)={vdd - dvg} v(a)=1.0 v(b)=1.0 v(xdut.xcore.c)=0.9 v(vref2)=0.6
@@ -63,7 +63,10 @@ if t_done > 0
   * Each temperature is a power-up of the analog copy from rest, 250 us long, with the code
   * held: its operating points alone did not converge at 0 C at tt and ran away at ss_cold. Results
   * are kept in shell variables, since each run opens a new plot. A point where the core does not
-  * conduct or VREF lies outside 0.1 to 1.2 V voids the figure.
+  * conduct or VREF lies outside 0.1 to 1.2 V voids the figure. The clock is held low in these
+  * runs: the calibrating instance is idle there, and its clock edges alone would cost most of
+  * each run's time.
+  alter @vclk[pulse] = [ 0 0 1u 20n 20n 0.98u 2u ]
   set ok = 1
   set vmax = 0
   set vmin = 10

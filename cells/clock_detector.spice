@@ -31,17 +31,17 @@ XUH7  uh7   vg    uh6  vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 
 XUH8  uh8   vg    uh7  vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XSH   rhi   off   uh8  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * 30 x 30 um MIM, about 1.8 pF. rhi trips near 0.7 V, half of rlo's swing, and at rdy the
-* start-up's surge drives the unit with up to some 100 nA while vg sits near vss: done 89, 71 and
-* 53 us after rdy at ss_cold, tt and ff_hot (clock_low), after the loop has settled. A half
-* period at 400 kHz moves the ramp by some 8 mV.
+* start-up's surge drives the unit with up to some 100 nA while vg sits near vss: done some 90,
+* 70 and 55 us after rdy at ss_cold, tt and ff_hot (clock_low), after the loop has settled. A
+* half period at 400 kHz moves the ramp by some 8 mV.
 XCH   rhi   vss   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * resets
 XRHc  rhi   clk   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRHo  rhi   off   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * rlo: sink mirrored from a second unit, reset to vdd while the clock is low
-* 10.0, 10.7 and 12.1 nA at ss_cold, tt and ff_hot. rlo falls from vdd to about 0.7 V: done 96,
-* 90 and 77 us after the clock stops high at ss_cold, tt and ff_hot (clock_stop).
+* 10.0, 10.7 and 12.1 nA at ss_cold, tt and ff_hot. rlo falls from vdd to about 0.7 V: done some
+* 95, 90 and 75 us after the clock stops high at ss_cold, tt and ff_hot (clock_stop).
 XUL1  ul1   vg    vdd  vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XUL2  ul2   vg    ul1  vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XUL3  ul3   vg    ul2  vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58

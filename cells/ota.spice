@@ -15,11 +15,12 @@ XMR nO nL vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=15 ad=0.87 as=0.87 pd=6.58 p
 
 * Second stage
 * The load, 22/4 um on the bias diode, sinks 0.49 uA at tt (0.43 at ss_cold, 0.56 at ff_hot).
-* XM2 is 10/4 um, near the current density of the load diode XML, so that nO sits at nL's level
-* at balance: the OTA's offset at the reset code is -0.60 mV at tt and -0.30 mV at ff_hot (cal,
-* before the search), so that VREF released at that code without a search lies within 0.3 % of
-* its calibrated value.
-XM2 oout nO vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* XM2 is 20/4 um, at four times the current density of a 40/2 um device and so nearer that of
+* the load diode XML: the OTA's offset at the reset code is -0.63 mV at tt and -0.79 mV at ff_hot
+* (cal, before the search), so that VREF released at that code without a search lies within
+* 0.3 % of its calibrated value. Its gate area, 80 um2, is kept for the search's sake (note "VREF
+* at the reset code missed its calibrated value by 2.4 % at ff_hot").
+XM2 oout nO vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMN2 oout nbf vss vss sky130_fd_pr__nfet_01v8 w=22 l=4 ad=6.38 as=6.38 pd=44.58 ps=44.58
 
 * Filter of the second-stage load's gate

@@ -12,5 +12,6 @@ into done, which the driver holds only weakly at 0.6 V of supply. VREF's hold sw
 pulse for some 5 ns at 0.6 V, with the core off.
 
 Fix: `cal` counts done from the source passing 1.2 V, where the logic has long read its inputs
-and the calibration cannot yet have ended (supply-good trips at 1.34 V or more). The kick itself
+and no calibration has ended in any run (the earliest done came at 1.29 V of source, on a 3 ms
+ramp at ff_hot). The kick itself
 is left: it needs a bridge whose level follows the logic's own supply as it ramps.

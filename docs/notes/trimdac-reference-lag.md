@@ -16,5 +16,5 @@ Iu; an eighth of the gate area). Then `cal` at ss_cold followed its code (ended 
 0.80 mV). The price is matching: sigma(Vth) of a unit grows from 0.93 to 3.7 mV (2.5 um2), about
 10 % of Iu in weak inversion, so the DAC's DNL at the major carry is of the order of 0.8 step
 (1 sigma, an estimate from the unit sigma, not simulated over mismatch) against some 0.2 before;
-the spread work that followed took it up (the trim's DNL budget is 0.2 mV; note trimdac-reference-binning). Nominal, the
+the spread work that followed took it up (the trim's DNL budget is 0.2 mV; note "The trim DAC's step changed twentyfold over corners"). Nominal, the
 ota_dac block bench at tt gives a 0.72 mV average step, 45.5 mV of range and 0.06 step of DNL.
