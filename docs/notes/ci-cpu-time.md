@@ -1,0 +1,49 @@
+# CI took 478 CPU-minutes against its aim of 150
+
+Seen: the CI run of ee8b0c8 (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-23, on
+this 8-core machine) printed a wall time of 3928 s and a CPU time of 28,684 s (478 CPU-minutes),
+against the 150 CPU-minutes that would let the check fit 120 minutes on a 2-core machine. Its
+spec step alone took 3829 s of wall time. The runs' own times (from each run folder's deck to its
+log), summed by bench: cal 93 runs, 329 min; tc 3 runs, 66 min; startup 60 runs, 65 min;
+brownout 3 runs, 18 min; the other benches 16 min together.
+
+Cause: `cal` is 93 runs of the whole macro with its logic (30 samples at each of three corners
+and the three nominal runs, the specification's locked sample counts), some 212 s each with eight
+running at once. One deck (tt sample 1 of that run), rerun with ngspice -b on one thread but without
+signoff's init line `set ngbehavior=hsa` (so with other draws of mismatch), took 123 s of CPU on the idle machine and 157 to 179 s with eight other runs beside it:
+12,023 time points (9,924 accepted), 41,823 Newton iterations, 2,449 equations, 68 of its 114 s
+in loading the devices (444 kit transistors). 72 % of the accepted points lie within 50 ns
+of a clock edge: each edge the logic acts on switches kit gates, the comparator and the phase
+switches, and ngspice steps through that at 0.1 ns and less. The note "Transistor drivers
+doubled the simulation time of a macro run" counted 57 s for the same kind of deck on the machine
+of that work, so this machine runs it about half as fast, and eight at once slow each run again.
+
+Attempts, each counted on that deck (figures of the run: code, VREF, residual, settle, current).
+The first three were rerun without signoff's init line `set ngbehavior=hsa`, so their draws of
+mismatch differ from the CI run's sample; each is compared with the same deck unchanged:
+
+1. `.options trtol=20` (7 by default): the same 12,023 points and 41,823 iterations, since
+   ngspice sets trtol to 1 in a circuit with XSPICE devices (see 4).
+2. The logic's output bridge with 5 ns and 20 ns edges instead of 1 ns: 11,751 and 11,326 points,
+   42,067 and 41,492 iterations; the same code and VREF, residual within 2 nV.
+3. `.options reltol=3e-3` (1e-3 by default): 8,874 points and 32,243 iterations, 23 % fewer;
+   the same code and VREF, residual within 0.03 uV, offset before calibration within 3 uV. The
+   clock stopped by done in the bench (a source gated by v(done)) took 5 % more off.
+4. `set xtrtol=7` in the run's init: with any XSPICE device in the circuit ngspice lowers trtol
+   from 7 to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A' devices" in every
+   log), and this control variable keeps 7. On tt sample 1 of the CI run, rerun with signoff's
+   own init (ngbehavior hsa, one thread): 6,798 points and 26,213 iterations against 11,897 and
+   41,572, 129 s of CPU against 181 s; the same code, residual within 7 nV, offset before
+   calibration within 4 uV, settle within 0.02 us.
+
+None of these comes near a third of the time, which the row needs with the locked 93 runs, so
+none was taken into the benches: a looser solver tolerance in every sign-off run of the
+calibration would buy under a quarter, and the time-step control of the fourth, the largest gain
+(29 %), changes every mixed-signal bench and the records, so it waits for a full run that
+compares both settings over the samples. `tc` with its calibrating instance held at 0 V in its
+nine temperature runs, where only the analog copy counts, printed the same figures at tt (91.2044
+ppm/C) and took 23 min with seven other runs beside it, against 22 min in the CI run: not taken.
+The row stays on the pending list with its figure. Meeting it needs fewer clock edges per
+run (a faster clock in the bench than the 500 kHz of the specification is not the part's case)
+or a cheaper macro model for the mismatch runs, checked against the transistors; neither is
+built.
