@@ -10,10 +10,11 @@
 XIPe enb  en   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XINe enb  en   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* divider, 5 : 11 units of 0.5 Mohm, about 0.2 uA at 1.6 V
-XRt  vdd  d    vss sky130_fd_pr__res_xhigh_po w=0.35 l=437.5
-XRb  d    ds   vss sky130_fd_pr__res_xhigh_po w=0.35 l=962.5
-XSd  ds   en   vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* divider, 5 : 11 units of 0.5 Mohm, about 0.2 uA at 1.6 V, switched at its top: off, d sits at
+* vss, so that XP carries nothing while out is held at vss
+XSd  dt   enb  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XRt  dt   d    vss sky130_fd_pr__res_xhigh_po w=0.35 l=437.5
+XRb  d    vss  vss sky130_fd_pr__res_xhigh_po w=0.35 l=962.5
 
 * comparison of d with A
 * 4/4 um pair in weak inversion at some 25 nA a side: sigma about 1.2 mV at d, 1.7 mV at vdd.
