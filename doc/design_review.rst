@@ -3,14 +3,23 @@ Drovane design review
 =====================
 
 The plan was reviewed before any circuit was drawn (findings DR1 to DR11), twice more on two
-cases of its start-up and search, and again on the first cut over corners and mismatch (R1 to
-R8). Each finding is listed below with its failing case, its severity, the fix or the reason for
-none, the test or run that covers it, and the result with the run that made it.
+cases of its start-up and search, again on the first cut over corners and mismatch (R1 to R8),
+on the signed-off design (R9 to R12) and on the plan's work after the specification (P1). Each
+finding is listed below with its failing case, its severity, the fix or the reason for none, the
+test or run that covers it, and the result with the run that made it.
 
 Runs named in the table:
 
-- *CI run*: ``bash .ci/run`` on a clean clone, commit 2aed585, 2026-12-22, which runs ``signoff run`` on every
-  configuration in ``signoff/``. Its figures are the sign-off figures in the README.
+- *CI run of 2aed585*: ``bash .ci/run`` on a clean clone, commit 2aed585, 2026-12-22, which runs
+  ``signoff run`` on every configuration in ``signoff/``: the signed-off design before R9 to R12.
+- *CI run*: the same on commit ee8b0c8, 2026-12-23, the design with R9 to R12 and P1 mended,
+  whose circuit, benches and configuration are those of the final commit c747da9: every row
+  passed; SIGNOFF FAIL for drovane only because the planted detector slip's patch no longer
+  applied (remade in 088fdfd). Its figures are the figures in the README.
+- *CI run of 9822e00*: the same on commit 9822e00, 2026-12-23, with a supply detector that was
+  then taken out again: SIGNOFF FAIL on one ff_hot sample of the residual row (1.056 mV).
+- *Design runs*: ``signoff sim signoff/drovane.toml BENCH --corner CORNER`` of the commit named,
+  nominal unless samples are given, 2026-12-23.
 - *Verification runs*: ``signoff sim`` of ``cal`` and of the block bench ``sweep`` on the 30
   samples of each corner that the sign-off run draws, with the three drawn blocks extracted,
   2026-12-22. The per-sample tables are in the note "Search against the best code".
@@ -38,31 +47,31 @@ or a figure moves with the corner, *low* otherwise.
      - high
      - B drives in+, A drives in-; in COMPARE in+ moves to A. One sign chain is written in the top cell and the logic.
      - ``loop`` prints loop_sign and pm_deg at every corner.
-     - loop_sign = +1 and pm_deg 64.1, 66.6, 63.3 deg at tt, ss_cold, ff_hot (CI run).
+     - loop_sign = +1 and pm_deg 64.1, 66.6, 63.3 deg at tt, ss_cold, ff_hot (CI run of 2aed585).
    * - DR2
      - The search read an integrator: with Cc across it the open-loop OTA integrates, and earlier trials stay in its output.
      - high
      - COMPARE floats Cc on both plates; each bit has its own REFRESH with the loop closed.
      - ``cal`` residual_abs_mv over 30 samples at every corner.
-     - Worst residual 0.684, 0.608, 0.748 mV at tt, ss_cold, ff_hot, limit 1 mV (CI run). An earlier draft of this table gave the nominal residuals as the 30-sample rows' figures; those rows then gave 2.86, 1.19 and 2.43 mV.
+     - Worst residual 0.684, 0.608, 0.748 mV at tt, ss_cold, ff_hot, limit 1 mV (CI run of 2aed585). An earlier draft of this table gave the nominal residuals as the 30-sample rows' figures; those rows then gave 2.86, 1.19 and 2.43 mV.
    * - DR3
      - No headroom for a PMOS-input OTA at 1.6 V, and a voltage-mode sum near 1.2 V.
      - high
      - Current-mode sum; NMOS-input OTA with the trim in its load; AC-coupled comparator at its own common mode.
      - ``cal``, ``loop`` and ``line`` at ss_cold; ``loop`` prints the tail node.
-     - All run at ss_cold; tail_v 0.43 V at tt (CI run).
+     - All run at ss_cold; tail_v 0.43 V at tt (CI run of 2aed585).
    * - DR4
      - Body effect: a source-fed pfet with its well at vdd moves VSG with vdd by some 40 %/V.
      - high
      - P1 and P2 each in the well of its own source; no third pfet in the sum.
      - ``line`` at every corner.
-     - sens_pct_per_v 0.014, 0.009, 0.058 %/V at tt, ss_cold, ff_hot, limit 3 %/V (CI run).
+     - sens_pct_per_v 0.014, 0.009, 0.058 %/V at tt, ss_cold, ff_hot, limit 3 %/V (CI run of 2aed585).
    * - DR5
      - Core pair and mirrors too small: 1.5 to 2 % sigma of VREF against 0.83 %.
      - high
      - Pair of 10/8 um units (P1 2, P2 16); mirror devices 12/60 um; the pair's own row.
      - ``vref_spread`` over 30 samples at tt; the pair's row ``pair_offset``; the model's calibration-yield Monte Carlo.
-     - sigma/mean 0.358 % (CI run); pair_offset 0.451 mV, limit 0.5 mV (CI run). Model, 10,000 draws from the mismatch fitted over 100 samples: 0.50 % at tt, 3 sigma 1.51 % against 2.5 %; the transistors over those 100 samples, offset taken out, 0.45 % (records run).
+     - sigma/mean 0.358 % (CI run of 2aed585); pair_offset 0.451 mV, limit 0.5 mV (CI run of 2aed585). Model, 10,000 draws from the mismatch fitted over 100 samples: 0.50 % at tt, 3 sigma 1.51 % against 2.5 %; the transistors over those 100 samples, offset taken out, 0.45 % (records run).
    * - DR6
      - ngspice drops the TC of res_xhigh_po, some 150 ppm/C in a voltage-mode core.
      - medium
@@ -74,37 +83,37 @@ or a figure moves with the corner, *low* otherwise.
      - high
      - Every REFRESH and the final one reconnect with the Miller branch back and the comparator reset first; VREF is held at vss until done.
      - ``cal`` prints core_ok after done at every corner and sample.
-     - core_ok = 1 in every run (93 runs, CI run).
+     - core_ok = 1 in every run (93 runs, CI run of 2aed585).
    * - DR8
      - Supply ramps: a settle time from a pin that never reaches 1.6 V, failed measures that keep old values, a search at 1.3 V on a 1 ms ramp.
      - high
      - Times from the source reaching 1.6 V; guarded measures; the supply detector holds WAIT.
      - ``settle`` at every corner; ``make cal-1ms``.
-     - t_settle_us worst 201.5 us, limit 250 us (CI run); 1 ms ramp: residual 0.052, 0.040, 0.766 mV at tt, ss_cold, ff_hot, the search held until the pin reached about 1.5 V (make cal-1ms).
+     - t_settle_us worst 201.5 us, limit 250 us (CI run of 2aed585); 1 ms ramp: residual 0.052, 0.040, 0.766 mV at tt, ss_cold, ff_hot, the search held until the pin reached about 1.5 V (make cal-1ms).
    * - DR9
      - The noise budget missed the mirrors: some 1.04 uV/rtHz before flicker.
      - medium
      - Budget from .noise; each res_xhigh_po body's 4kT/R injected in the bench.
      - ``noise`` (stretch row); the model's noise fit and its budget by source at 1 kHz.
-     - vn_1k_uv 1.35, 1.37, 1.38 uV/rtHz, stretch limit 1 uV/rtHz, unmet and listed (CI run). Budget at tt (records run), share of the noise power: OTA input pair 42 %, MP1 and MP2 23 %, OTA load and second stage 9 %, MP3 8 %, trim DAC 6 %, R1 5 %, core pair 4 %, R3a and R3b 2 %, R4 2 %. The fit, flicker plus white up to 10 kHz, lies within 0.7 % of .noise at every corner.
+     - vn_1k_uv 1.35, 1.37, 1.38 uV/rtHz, stretch limit 1 uV/rtHz, unmet and listed (CI run of 2aed585). Budget at tt (records run), share of the noise power: OTA input pair 42 %, MP1 and MP2 23 %, OTA load and second stage 9 %, MP3 8 %, trim DAC 6 %, R1 5 %, core pair 4 %, R3a and R3b 2 %, R4 2 %. The fit, flicker plus white up to 10 kHz, lies within 0.7 % of .noise at every corner.
    * - DR10
      - CI time: 93 mixed-signal runs of 400 us come to 26 to 40 minutes.
      - medium
      - ``cal`` 300 us, 20 ns bridges, analog-only ``startup``.
      - CI's wall time, in the README.
-     - 1505 s (25 min) (CI run), under the 30-minute aim.
+     - 1505 s (25 min) (CI run of 2aed585), under the 30-minute aim.
    * - DR11
      - dVSG is far from PTAT at some sizes.
      - medium
      - The core's block bench maps dVSG(T); the core runs at L = 8 um, where it rises most.
      - ``core_char`` block bench; ``tc`` at every corner.
-     - tc_ppm 86.6, 120.0, 88.6 ppm/C at tt, ss_cold, ff_hot, limit 200 (CI run).
+     - tc_ppm 86.6, 120.0, 88.6 ppm/C at tt, ss_cold, ff_hot, limit 200 (CI run of 2aed585).
    * - Case 1
      - Start-up released at a current that the resistors alone carry, P1 and P2 off.
      - high
      - Release on the drop across R1 (P2 conducting); dead-core pull-up; the project's row.
      - ``startup_false_state`` at every corner.
-     - escaped = 1 at tt, ss_cold, ff_hot (CI run).
+     - escaped = 1 at tt, ss_cold, ff_hot (CI run of 2aed585).
    * - Case 2
      - The search leaves up to a full step.
      - high
@@ -134,13 +143,13 @@ or a figure moves with the corner, *low* otherwise.
      - high
      - The mirror, the largest term, from 320 to 720 um2 a device; the breakdown in the note "VREF spread by block".
      - ``vref_spread`` at tt.
-     - sigma/mean 0.358 %, limit 0.833 % (CI run); breakdown in the note
+     - sigma/mean 0.358 %, limit 0.833 % (CI run of 2aed585); breakdown in the note
    * - R5
      - VREF overshot to 1.7 V at power-up.
      - high
      - VREF held at vss until done; the project's rows on its peak, at power-up and after a brown-out.
      - ``powerup_peak`` over 30 samples at every corner; ``brownout_peak``.
-     - peak before done at most 9.1 % over 93 runs; after the brown-out at most 100.3 % from the dip, and VREF at most 8.3 % while held after the re-arm (CI run).
+     - peak before done at most 9.1 % over 93 runs; after the brown-out at most 100.3 % from the dip, and VREF at most 8.3 % while held after the re-arm (CI run of 2aed585).
    * - R6
      - A slow ramp calibrated at low supply; supply-good needs its own detector.
      - high
@@ -158,4 +167,34 @@ or a figure moves with the corner, *low* otherwise.
      - medium
      - Junction areas on every device; marked wire loads on A, B, C, vg, vref, nO, nL, tn and the comparator's inputs; the drawn blocks' come from extraction.
      - ``loop``, ``cal`` and ``startup`` at every corner with them.
-     - pm_deg 64.1, 66.6, 63.3 deg; startup = 1 in every sample (CI run).
+     - pm_deg 64.1, 66.6, 63.3 deg; startup = 1 in every sample (CI run of 2aed585).
+   * - R9
+     - Supply ripple near 30 kHz reached VREF amplified: the Miller plate's replica (5 pF) on nL was referred to vss, so vg stood still while vdd moved and MP3's gm x R4 carried the ripple (+5.0, +5.4, +4.7 dB near 25 to 32 kHz, -20.2 dB at 1 kHz at tt).
+     - high
+     - The replica referred to vdd, which nL follows; two of the dead-core pull-up's eight gates moved from A to B, so that the supply's coupling reaches both OTA inputs nearly equally; the nulling resistor re-sized (86 um, zero near 50 kHz).
+     - ``psrr`` at every corner with the project's rows ``psrr_1k`` (at least 40 dB at 1 kHz) and ``psrr_band`` (at least 20 dB from 1 Hz to 10 MHz); ``startup`` and ``cal``'s settle at every corner and sample.
+     - psrr_1k 65.7, 59.3 and 75.2 dB and psrr_band (least over the band) 33.5 dB at 35 kHz, 29.8 dB at 28 kHz and 34.1 dB at 224 kHz at tt, ss_cold and ff_hot; start-up 1 in every sample; settle 199.4, 207.8 and 192.6 us at the nominal runs (CI run). Over the ss_cold samples settle reaches 263.8 us (3 of 30 over 250 us, on the pending list as settle_samples).
+   * - R10
+     - Half of the 2.42 uA went to an OTA output stage twice its documented size (XMN2 52/4 um, 1.18 uA), and the start-up took 128 nA against the 48 nA of its comment.
+     - medium
+     - XMN2 22/4 um (0.49 uA at tt); XM2 20/4 um, nearer the load diode's current density with the gate area of the 40/2 um device kept, which takes the OTA's systematic offset at the reset code under 1 mV (note "VREF at the reset code missed its calibrated value by 2.4 % at ff_hot"); the start-up's current units 0.5/160 um, halving its current with the same ratios (MD2's drain stays at vdd, since every other node it could feed carries a current that sets VREF); comments as measured.
+     - ``cal``'s idd_ua with the project's row ``iq_budget`` (at most 1.8 uA at tt); ``loop`` at every corner.
+     - idd_ua 1.671 uA at tt (1.457 and 2.088 uA at ss_cold and ff_hot), iq_budget met; pm_deg 58.0, 63.1 and 53.5 deg (CI run).
+   * - R11
+     - VREF was never released without clock edges, even with cal_en low: the reset's release and WAIT need the clock.
+     - high
+     - A missing-clock detector (``clock_detector``: two ramps of a copy of the core current, reset by the clock's two levels, on from rdy to done) whose trip sets a latch in the logic asynchronously: done, code 32, loop closed, until rdy falls. The clk pin reaches the logic and the detector's two reset switches only.
+     - ``clock_low`` (clock held low from power-up, cal_en low and high) and ``clock_stop`` (clock stopped high within the search) at every corner, with the project's rows on VREF within 2 % of its calibrated nominal and its peak at most 110 %; the logic bench's and reset test's clock-lost cases; the planted slip on the detector's ramp capacitor.
+     - clock_low: VREF within 0.000, 0.33 and 0.001 % of its calibrated nominal at tt, ss_cold and ff_hot with cal_en 0 and 1 alike, peak 100.0 %, the detector tripping 72.3, 90.2 and 54.8 us after rdy; clock_stop: 0.000, 0.33 and 0.001 %, peak 100.0 %; logic bench 0 failed checks of 2,109,834, reset test 0 unknown outputs over 751 samples (CI run); the planted slip fails clock_low_peak, 251 to 312 % (CI run of 9822e00).
+   * - R12
+     - The logic's outputs were B-sources V = v(vdd) x (bridge output); at tt sample 70001 the solver found a solution at vdd = 8.8 V as done rose, and the run printed no figures.
+     - high
+     - The output bridge drives only the gates of one kit inverter per output (0.42/8 and 1/8 um, from the macro's vdd and vss); each analog input passes one kit inverter to a bridge of fixed thresholds. No source follows v(vdd) (note "The logic's supply-scaled drivers admitted a solution at 8.8 V").
+     - ``signoff sim signoff/drovane.toml cal --corner tt --samples 2 --seed 7`` (sample 70001 of R12; ``--samples 1`` is refused by signoff, which takes 0 or 2 or more); ``cal`` over its 30 samples at every corner, each printing its figures.
+     - Sample 70001 runs whole: code 33, residual 0.079 mV, settle 197.2 us; sample 70002 code 32, 0.411 mV (design run of 088fdfd, the circuit of the CI run). Every one of the 93 ``cal`` runs printed all its figures, core_ok = 1 (CI run).
+   * - P1
+     - A timer from rdy would cut a calibration on a slow ramp short, since the logic waits for supply-good with its clock running (done 224 us after rdy on a 1 ms ramp at tt).
+     - high
+     - The detector is reset by every clock level, so a running clock never trips it, however long the wait; its trip lies at 53 to 96 us against a half period of 1.25 us at 400 kHz.
+     - ``make cal-400k`` (400 kHz at ss_cold), ``make cal-1ms`` and ``make -j3 cal-3ms`` at every corner, recorded.
+     - Partly met. On the circuit of the CI run: 1 ms at tt code 33, 0.218 mV; 400 kHz at ss_cold code 33, 0.183 mV; 3 ms at ss_cold code 48, 10.76 mV, failed: supply-good read good while its comparator lacked headroom, with the pin near 1.3 V (design runs of 088fdfd; the other corners not run on it; note "On a 3 ms ramp at ss_cold the search ran at 1.3 V", on the pending list). A fail-safe supply-good (9822e00) calibrated every corner on both ramps within 0.58 mV, but its CI run ended ff_hot sample 9 of ``cal`` at 1.056 mV, over the 1 mV row, so it is not in the design.

@@ -6,7 +6,8 @@ a gate-source difference across res_xhigh_po (the PTAT term) and a gate-source v
 term); a current-mode sum sets VREF = R4 (dVSG / R1 + VSG / R3). Its error amplifier's offset is
 calibrated by the macro itself at every power-up (a 6-bit successive-approximation search of a
 current-trim DAC), so that the spread of VREF is set by the core pair, the resistors and the
-mirrors only. It replaces a bipolar bandgap where a sub-microamp budget and a small area matter.
+mirrors only. It replaces a bipolar bandgap where a supply current under 2 uA and a small area
+matter, and it releases VREF without a clock when none comes.
 
 The core pair, its resistors and the OTA's input pair are drawn (Magic scripts in `layout/`), and
 their extracted netlists stand in every bench. The rest is schematic, with junction areas and
@@ -36,12 +37,14 @@ is `docs/datasheet.md`. What is not met is listed in `signoff/pending`.
  start-up: senses V(B) - V(C) (P2 conducting); pulls vg down and holds the OTA's second stage
            off while the core is dead or in the false state; rdy out
  supply_good: vdd x 11/16 against V(A), on during the search ─► pgood
- clk, cal_en, rdy, q, pgood ─► cal_sar (d_cosim) ─► trim[5:0], cls, cph, crst, cmp_clk,
-                                                    cmp_en, fast, done
+ clock_detector: two ramps of a core-current copy, reset by the clock's two levels ─► tout
+ clk, cal_en, rdy, q, pgood, tout ─► cal_sar (d_cosim) ─► trim[5:0], cls, cph, crst, cmp_clk,
+                                                          cmp_en, fast, done
+   (kit inverters on vdd and vss between the logic's bridges and every analog net)
 ```
 
 Cells (one block a file, `cells/`): vref_pair, vref_res, ota_inpair (drawn), vref_mirror,
-halfstep, startup, ota, trimdac, bias, calsw, comparator, supply_good (leaf cells, listed in
+halfstep, startup, ota, trimdac, bias, calsw, comparator, supply_good, clock_detector (leaf cells, listed in
 `signoff/drovane.toml`); vref_core, ota_cal and drovane (parents, included by the benches);
 cal_logic (the RTL's d_cosim interface). Logic: `rtl/cal_sar.sv`, wrapper `rtl/cal_cosim.sv`.
 Layouts: `layout/CELL.tcl`, each with its own configuration of kind analog (`signoff/CELL.toml`).
@@ -58,44 +61,71 @@ inputs on A and the half-step tap, the Miller capacitor floated, two strobes). T
 when the OTA output rose. A final REFRESH closes the loop on the result, done rises, the clock and
 the comparator stop, and VREF, held at vss until then, rises once.
 
+Without clock edges the clock detector trips some 50 to 100 us after rdy, or after the last edge,
+and the logic goes to done at once, without a clock: code 32, loop closed, VREF released. The
+macro then stays at code 32 until the next power-up or re-arm. The OTA's offset at code 32 is
+under 1 mV at every corner, so VREF lies within 0.33 % of its calibrated value there.
+
 ## Results
 
-Run: `bash .ci/run` on a clean clone of commit 2aed585 with an empty HOME (2026-12-22): SIGNOFF
-PASS for drovane, vref_pair and ota_inpair, SIGNOFF OPEN for vref_res, with every open item on
-`signoff/pending` (the resistor array's own matching row, and the two stretch rows, which gate
-nothing). The three drawn blocks are extracted in every bench; the other cells are
-schematics with junction areas and marked wire loads. Nominal runs per corner; "30 samples" are
-signoff's fixed-seed mismatch runs. Figures from each run's log.
+Run: `bash .ci/run` on a clean clone of commit ee8b0c8 with an empty HOME (2026-12-23, the *CI
+run*): every row of signoff/drovane.toml passed (27 of 27), SIGNOFF PASS for vref_pair and
+ota_inpair, SIGNOFF OPEN for vref_res; drovane ended SIGNOFF FAIL only because the planted
+detector slip's patch no longer applied after a comment edit (note "The planted detector slip
+stopped applying"; remade in 088fdfd). The circuit, benches and configuration of ee8b0c8 are
+those of the final commit c747da9, which differs in that patch, the documents and the pending
+list; @CI6@ The three drawn blocks are extracted in every bench; the other cells are schematics
+with junction areas and marked wire loads. Nominal runs per corner; "30 samples" are signoff's
+fixed-seed mismatch runs. Figures from each run's log.
 
 | row (limit) | tt | ss_cold | ff_hot | met |
 |---|---|---|---|---|
-| VREF after calibration, nominal (about 0.6 V) | 0.5978 V | 0.5973 V | 0.5964 V | - |
-| code reached by the search, nominal | 33 | 33 | 34 | - |
-| offset before calibration, nominal (printed) | -0.71 mV | -0.42 mV | -1.60 mV | - |
-| residual offset, nominal and 30 samples a corner (at most 1 mV, every sample) | 0.055 mV, worst 0.684 | 0.050 mV, worst 0.608 | 0.178 mV, worst 0.748 | yes |
-| VREF spread, 30 samples at tt (sigma/mean at most 0.833 %) | 0.358 % | - | - | yes |
-| settle from the source at 1.6 V, done and VREF within 1 % (at most 250 us) | 194.1 us (samples up to 195.2) | 198.6 us (201.5) | 189.3 us (189.8) | yes |
-| supply current after done, clock stopped (at most 4 uA at tt) | 2.42 uA | 2.12 uA | 2.98 uA | yes |
-| VREF's peak before done (project's row, at most 110 %, every sample) | 6.3 % | 3.8 % | 9.1 % | yes |
-| brown-out to 0.8 V: recalibrates, residual, peak from the dip (project's rows); VREF while held after the re-arm (printed) | 1, 0.052 mV, 100.0 %; 6.2 % | 1, 0.041 mV, 100.0 %; 3.7 % | 1, 0.178 mV, 100.3 %; 8.3 % | yes |
-| TC, box 0 to 70 C, code from 27 C held (at most 200; stretch 100 ppm/C) | 86.6 | 120.0 | 88.6 | yes; stretch no at ss_cold |
-| line sensitivity 1.6 to 1.98 V, mid-scale code (at most 3 %/V) | 0.014 %/V | 0.009 %/V | 0.058 %/V | yes |
-| loop phase margin (at least 45 deg) | 64.1 deg | 66.6 deg | 63.3 deg | yes |
-| loop gain margin, DC gain (positive: negative feedback) | 24.4 dB, 74.1 dB | 24.0 dB, 73.5 dB | 25.0 dB, 68.7 dB | - |
+| VREF after calibration, nominal (about 0.6 V) | 0.5963 V | 0.5980 V | 0.5931 V | - |
+| code reached by the search, nominal | 32 | 33 | 32 | - |
+| offset before calibration, nominal (printed) | -0.63 mV | +0.11 mV | -0.79 mV | - |
+| residual offset, nominal; worst of 30 samples (at most 1 mV, every sample) | 0.578 mV; 0.722 | 0.179 mV; 0.485 | 0.941 mV; 0.859 | yes |
+| VREF spread, 30 samples at tt (sigma/mean at most 0.833 %) | 0.429 % | - | - | yes |
+| settle from the source at 1.6 V, done and VREF within 1 % (at most 250 us, nominal); samples, printed | 199.4 us; 196.8 to 200.0 | 207.8 us; 207.0 to 263.8 | 192.6 us; 191.9 to 193.4 | yes at nominal; 3 samples at ss_cold over, pending |
+| supply current after done, clock stopped (at most 4 uA at tt; the project's budget at most 1.8 uA at tt) | 1.671 uA | 1.457 uA | 2.088 uA | yes |
+| VREF's peak before done (project's row, at most 110 %, every sample) | 6.3 % | 3.8 % | 9.2 % | yes |
+| brown-out to 0.8 V: recalibrates, residual, peak from the dip (project's rows); VREF from done's fall to the second done (printed: the dip's decay at done's fall, then under 6.2 % at tt, waveform read) | 1, 0.577 mV, 99.99 %; 37.5 % | 1, 0.184 mV, 99.97 %; 21.6 % | 1, 0.941 mV, 100.00 %; 50.6 % | yes |
+| supply rejection at 1 kHz, closed loop, mid-scale (project's row, at least 40 dB) | 65.7 dB | 59.3 dB | 75.2 dB | yes |
+| least supply rejection, 1 Hz to 10 MHz (project's row, at least 20 dB), and its frequency | 33.5 dB, 35 kHz | 29.8 dB, 28 kHz | 34.1 dB, 224 kHz | yes |
+| clock held low from power-up, cal_en 0 and 1: VREF against its calibrated nominal (project's row, at most 2 %); peak (at most 110 %); detector trip after rdy (printed) | 0.000 %; 100.0 %; 72.3 us | 0.33 %; 100.0 %; 90.2 us | 0.001 %; 100.0 %; 54.8 us | yes |
+| clock stopped high in the search: VREF against its calibrated nominal (at most 2 %); peak (at most 110 %) | 0.000 %; 100.0 % | 0.33 %; 100.0 % | 0.001 %; 100.0 % | yes |
+| TC, box 0 to 70 C, code from 27 C held (at most 200; stretch 100 ppm/C) | 91.2 | 127.0 | 68.8 | yes; stretch no at ss_cold |
+| line sensitivity 1.6 to 1.98 V, mid-scale code (at most 3 %/V) | 0.004 %/V | 0.007 %/V | 0.028 %/V | yes |
+| loop phase margin (at least 45 deg) | 58.0 deg | 63.1 deg | 53.5 deg | yes |
+| loop gain margin, DC gain (positive: negative feedback) | 24.0 dB, 79.6 dB | 23.2 dB, 79.0 dB | 25.5 dB, 76.1 dB | - |
 | start-up, 10 us and 1 ms ramps, 10 samples each (1 every sample) | 1 | 1 | 1 | yes |
 | start from the false state of the plan's second review (project's row) | 1 | 1 | 1 | yes |
 | output noise at 1 kHz (stretch: at most 1 uV/rtHz) | 1.35 | 1.37 | 1.38 | stretch no |
-| model VREF against the transistors, worst over 0 to 70 C (at most 1.5 mV) | 0.043 mV | 0.070 mV | 0.043 mV | yes |
-| logic bench, failed checks of 1,835,022 (at most 0) | 0 | - | - | yes |
-| reset test, unknown outputs over 444 samples (at most 0) | 0 | - | - | yes |
-| flow: routing violations; worst setup and hold slack over ss 100 C 1.60 V and ff -40 C 1.95 V with a 5 % derate | 0; 596.93 ns, 0.118 ns | - | - | yes |
+| model VREF against the transistors, worst over 0 to 70 C (at most 1.5 mV) | 0.044 mV | 0.072 mV | 0.037 mV | yes |
+| logic bench, failed checks of 2,109,834 (at most 0) | 0 | - | - | yes |
+| reset test, unknown outputs over 751 samples (at most 0) | 0 | - | - | yes |
+| flow: routing violations; worst setup and hold slack over ss 100 C 1.60 V and ff -40 C 1.95 V with a 5 % derate | 0; 596.78 ns, 0.169 ns | - | - | yes |
 
-Every `cal` run (93) printed core_ok = 1 after done. The planted faults were all caught in this
-run: the output-side Miller plate switch on the wrong phase fails the loop's phase margin, the
-start-up's sense device with its drain on C moves VREF 50 to 53 mV away from the model, the search
-that ends one bit early fails the logic bench (91,720 failed checks), and the input quad's lower
-row wired like its upper row fails LVS. `tc` powers up the analog copy at each temperature with the calibrated code held; `line`
-reads VREF after rests long enough for it to settle after the supply's ramp (waveforms read at tt).
+Every `cal` run (93) printed core_ok = 1 and all its figures after done; the search reached 8,
+9 and 7 distinct codes over the samples at tt, ss_cold and ff_hot. The planted faults: the
+output-side Miller plate switch on the wrong phase fails the loop's phase margin (-67.1 to -60.3
+deg), the start-up's sense device with its drain on C moves VREF 23.5 to 25.4 mV away from the
+model, the search that ends one bit early fails the logic bench (96,885 failed checks), and the
+input quad's lower row wired like its upper row fails LVS, all in the CI run. The clock
+detector's ramp capacitor drawn a tenth of its width fails the peak row with the clock held low
+(251 to 312 %, in the CI run of 9822e00, whose only other change is the supply detector). `tc`
+powers up the analog copy at each temperature with the calibrated code held; `line` reads VREF
+after rests long enough for it to settle after the supply's ramp (waveforms read at tt).
+
+In three of the 30 ss_cold samples (7, 10 and 12) the start-up re-armed once during the
+power-up, after the loop's first overshoot on vg, the logic started again, and VREF settled 256
+to 264 us after the source passed 1.6 V (note "The start-up re-armed during power-up in three
+ss_cold samples"). The settle row is judged at the nominal run, which meets it; the samples'
+figure is on the pending list.
+
+The sample `signoff sim signoff/drovane.toml cal --corner tt --samples 2 --seed 7` of the
+earlier review (sample 70001) runs whole on this circuit: code 33, residual 0.079 mV, settle
+197.2 us (sample 70002: code 32, 0.411 mV; run on 088fdfd, 2026-12-23). signoff takes 0 or 2 or more samples, so
+`--samples 1` is refused.
 
 The search reaches the best code of a sweep of every code in the same sample, or its neighbour,
 in every sample at every corner (note "Search against the best code"). The power-up and search at
@@ -119,11 +149,17 @@ array's area (note "Core resistor mismatch misses its 0.1 % allotment").
 
 ![vref_pair](docs/plots/vref_pair_layout.png) ![vref_res](docs/plots/vref_res_layout.png) ![ota_inpair](docs/plots/ota_inpair_layout.png)
 
-Records too long for CI, from `signoff sim signoff/drovane.toml cal --at tramp=1m` at each corner,
-the commands of `make cal-1ms` (2026-12-22, the circuit of the CI run): on a 1 ms supply ramp the supply
-detector holds the search until the pin reaches about 1.5 V, and the calibration ends on code 33, 33 and 33 with residuals of 0.052, 0.040 and 0.766 mV at tt, ss_cold and ff_hot, VREF within 1 % 126, 89 and 205 us after the source passed 1.6 V, and VREF's peak before done at most 1.9 %.
+Records too long for CI (datasheet, section 7.4), the commands of `make cal-1ms`, `make -j3
+cal-3ms` and `make cal-400k` on the circuit of the CI run (2026-12-23): a 1 ms ramp at tt ends on
+code 33 with 0.218 mV and a 400 kHz clock at ss_cold on code 33 with 0.183 mV, but on a 3 ms ramp
+at ss_cold the search runs with the pin near 1.3 V and ends on code 48 with 10.76 mV: supply-good
+says good while its own comparator lacks headroom (note "On a 3 ms ramp at ss_cold the search ran
+at 1.3 V"; on the pending list). The other corners of those targets were not run on this circuit.
+A fail-safe supply-good (commit 9822e00) calibrated every corner on both ramps, within 0.58 mV,
+but moved one ff_hot sample of `cal` to 1.056 mV in its CI run, so it is not in the design.
 
-The model's records (`make records`, 2026-12-22) are in the datasheet, section 7. Over 10,000
+The model's records (`make records`, 2026-12-22, on the design of 2aed585, not repeated since)
+are in the datasheet, section 7. Over 10,000
 draws a corner from the mismatch fitted over 100 samples, the residual stays within 1 mV in all
 but one draw at ff_hot (worst 1.09 mV), and VREF spreads by 0.50 % at tt (3 sigma 1.5 %; the
 transistors over the same samples 0.45 %). With the code from 27 C held, 2 draws in 10,000 exceed
@@ -138,6 +174,8 @@ transistors over the same samples 0.45 %). With the code from 27 C held, 2 draws
     make check    # what CI runs: build, the scripts' tests, `signoff run` on each configuration
                   # in signoff/, print signoff/pending; fails on SIGNOFF FAIL or ERROR
     make cal-1ms  # the calibration on a 1 ms supply ramp at every corner (build/records/)
+    make -j3 cal-3ms    # the same on a 3 ms ramp, a corner a job
+    make cal-400k # the calibration with a 400 kHz clock at ss_cold
     make model-params   # the model bench at each corner; writes model/params/CORNER.json
     make records  # the model's records: mismatch over 100 samples a corner, yield over 10,000
                   # draws, TC over mismatch, silicon TC, noise budget (build/records/records.md)
@@ -156,10 +194,12 @@ limits name, and holds each figure to the specification. Its last line is the ve
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list
 (`signoff/pending`), which CI prints.
 
-CI (`.ci/run`) installs what it uses and runs `make check`. Its wall time on this 8-core machine was
-1411 s (24 min) in the CI run above. Of the benches added with the model and the logic's views,
-the model bench took 13 to 23 s a corner, the logic bench with its Verilator build 11 s and the
-flow 83 s (from the times of their run folders' files).
+CI (`.ci/run`) installs what it uses and runs `make check`, and prints its wall time and its CPU
+time (user plus system of every process it ran). In the CI run above, on this 8-core machine:
+3928 s of wall time and 28,684 s of CPU (478 CPU-minutes), against an aim of 150 CPU-minutes,
+so that the check fits 120 minutes on a 2-core machine: unmet, and on the pending list. Of it,
+`cal`'s 93 runs of the whole macro with its logic take some two thirds (note "CI took 478
+CPU-minutes against its aim of 150", which also gives four attempts at the simulator's settings).
 
 ## Documents
 

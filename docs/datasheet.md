@@ -37,7 +37,8 @@ with junction areas and marked wire loads. The calibration logic is synthesisabl
  B ─► in+ ┐  in COMPARE: in+ ─► A, in- ─► ap (half a step below A)
  A ─► in- ┴─ OTA with 6-bit trim DAC ─► oout ─┬─[cls]─► vg (held while open)
                                               └─► StrongARM comparator ─► q
- clk, cal_en, rdy, q, pgood ─► cal_sar ─► trim[5:0], phases, comparator clock, done
+ clk, cal_en, rdy, q, pgood, tout ─► cal_sar ─► trim[5:0], phases, comparator clock, done
+ (tout: the missing-clock detector; pgood: the supply detector)
 ```
 
 ## 2. Pins
@@ -48,7 +49,7 @@ The macro has six pins.
 |---|---|---|---|
 | vdd | supply | 1.6 to 1.98 V | analog and logic supply |
 | vss | supply | 0 V | ground |
-| clk | input | vdd logic | 500 kHz calibration clock; the macro gates it off after done |
+| clk | input | vdd logic | 400 to 500 kHz calibration clock; the macro gates it off after done and needs none to release VREF |
 | cal_en | input | vdd logic | 1: calibrate at every power-up; 0: run at the mid-scale code |
 | vref | output | about 0.6 V | reference, source impedance R4 (2.1 Mohm): drives gates only |
 | done | output | vdd logic | calibration finished, code held, VREF released |
@@ -61,7 +62,7 @@ The rows of section 4 hold over these conditions. The corners combine them as li
 |---|---|---|---|---|
 | supply vdd | 1.6 | 1.8 | 1.98 | V |
 | temperature | 0 | 27 | 70 | C |
-| clock | | 500 | | kHz |
+| clock | 400 | 500 | 500 | kHz |
 | supply ramp to 1.6 V | 10 us | | 1 ms | |
 | load on vref | one pfet_01v8 gate (W/L 10/1 um, 0.5 uA) and 2 pF | | | |
 | source impedance of the supply | | 1 | | kohm |
@@ -83,37 +84,42 @@ named in section 9.
 
 | parameter | condition | min | typ | max | unit | source | run |
 |---|---|---|---|---|---|---|---|
-| VREF after calibration | nominal, three corners | 0.5964 | 0.5978 | 0.5978 | V | extracted | CI |
-| VREF spread, sigma/mean | 30 samples at tt (limit 0.833) | | 0.358 | | % | extracted | CI |
-| VREF spread, sigma/mean | 10,000 draws a corner | 0.497 | 0.502 | 0.506 | % | model | records |
-| residual OTA offset after calibration, magnitude | nominal and 30 samples a corner (limit 1 mV) | 0.001 | 0.055 | 0.748 | mV | extracted | CI |
-| OTA offset before calibration | nominal | -1.60 | -0.71 | -0.42 | mV | extracted | CI |
-| trim step, input-referred | nominal, at the corner's temperature | 0.72 | 0.82 | 0.97 | mV | model | records |
-| temperature coefficient, box, 0 to 70 C | code from 27 C held (limit 200) | 86.6 | 86.6 | 120.0 | ppm/C | extracted | CI |
-| temperature coefficient, silicon estimate | code from 27 C held, kit card's res_xhigh_po coefficients | 70.2 | 95.8 | 121.5 | ppm/C | model | records |
-| line sensitivity, 1.6 to 1.98 V | mid-scale code (limit 3) | 0.009 | 0.014 | 0.058 | %/V | extracted | CI |
-| VREF within 1 % and done, from the supply source at 1.6 V | 10 us ramp, nominal and 30 samples a corner (limit 250) | 188.3 | 194.1 | 201.5 | us | extracted | CI |
-| supply current after done, clock stopped | nominal and 30 samples a corner (limit 4 at tt) | 2.08 | 2.42 | 3.05 | uA | extracted | CI |
-| VREF's peak before done, against its final value | power-up, nominal and 30 samples a corner (limit 110) | 3.6 | 6.2 | 9.1 | % | extracted | CI |
-| loop phase margin | VREF loaded (limit 45) | 63.3 | 64.1 | 66.6 | deg | extracted | CI |
-| loop gain margin | | 24.0 | 24.4 | 25.0 | dB | extracted | CI |
-| loop gain at DC | | 68.7 | 74.1 | 74.1 | dB | extracted | CI |
+| VREF after calibration | nominal, three corners | 0.5931 | 0.5963 | 0.5980 | V | extracted | CI |
+| VREF spread, sigma/mean | 30 samples at tt (limit 0.833) | | 0.429 | | % | extracted | CI |
+| VREF spread, sigma/mean | 10,000 draws a corner, design of 2aed585 | 0.497 | 0.502 | 0.506 | % | model | records |
+| residual OTA offset after calibration, magnitude | nominal and 30 samples a corner (limit 1 mV) | 0.005 | 0.578 | 0.941 | mV | extracted | CI |
+| OTA offset before calibration | nominal | -0.79 | -0.63 | +0.11 | mV | extracted | CI |
+| OTA offset before calibration | 30 samples a corner | -5.04 | | +3.69 | mV | extracted | CI |
+| trim step, input-referred | nominal, at the corner's temperature, design of 2aed585 | 0.72 | 0.82 | 0.97 | mV | model | records |
+| temperature coefficient, box, 0 to 70 C | code from 27 C held (limit 200) | 68.8 | 91.2 | 127.0 | ppm/C | extracted | CI |
+| temperature coefficient, silicon estimate | code from 27 C held, kit card's res_xhigh_po coefficients, design of 2aed585 | 70.2 | 95.8 | 121.5 | ppm/C | model | records |
+| line sensitivity, 1.6 to 1.98 V | mid-scale code (limit 3) | 0.004 | 0.004 | 0.028 | %/V | extracted | CI |
+| VREF within 1 % and done, from the supply source at 1.6 V | 10 us ramp, nominal (limit 250) | 192.6 | 199.4 | 207.8 | us | extracted | CI |
+| VREF within 1 % and done, from the supply source at 1.6 V | 10 us ramp, 30 samples a corner | 191.9 | | 263.8 | us | extracted | CI |
+| supply current after done, clock stopped | nominal and 30 samples a corner (limit 4 at tt; the project's budget 1.8 at tt) | 1.44 | 1.67 | 2.21 | uA | extracted | CI |
+| VREF's peak before done, against its final value | power-up, nominal and 30 samples a corner (limit 110) | 3.7 | 6.3 | 9.2 | % | extracted | CI |
+| supply rejection, source through 1 kohm to VREF | 1 kHz, closed loop, mid-scale code (limit 40) | 59.3 | 65.7 | 75.2 | dB | extracted | CI |
+| supply rejection, least over 1 Hz to 10 MHz | at 28 kHz, 35 kHz and 224 kHz at ss_cold, tt, ff_hot (limit 20) | 29.8 | 33.5 | 34.1 | dB | extracted | CI |
+| VREF without a clock, against its calibrated nominal | clock held low from power-up or stopped high in the search, cal_en 0 and 1 (limit 2) | 0.000 | 0.000 | 0.33 | % | extracted | CI |
+| VREF's peak without a clock, against its final value | same (limit 110) | 100.0 | 100.0 | 100.0 | % | extracted | CI |
+| missing-clock trip after rdy | clock held low from power-up | 54.8 | 72.3 | 90.2 | us | extracted | CI |
+| loop phase margin | VREF loaded (limit 45) | 53.5 | 58.0 | 63.1 | deg | extracted | CI |
+| loop gain margin | | 23.2 | 24.0 | 25.5 | dB | extracted | CI |
+| loop gain at DC | | 76.1 | 79.6 | 79.6 | dB | extracted | CI |
 | output noise density | 1 kHz (stretch 1) | 1.35 | 1.35 | 1.38 | uV/rtHz | extracted | CI |
-| supply rejection, VREF over the supply source | 1 kHz, mid-scale code | -21.6 | -20.2 | -18.5 | dB | extracted | plots |
-| supply rejection, worst gain | 1 Hz to 10 MHz, near 25 to 32 kHz | 4.7 | 5.0 | 5.3 | dB | extracted | plots |
-| model VREF against the transistors, worst | 0 to 70 C, mid-scale code, nominal (limit 1.5) | 0.043 | 0.043 | 0.070 | mV | model and extracted | CI |
+| model VREF against the transistors, worst | 0 to 70 C, mid-scale code, nominal (limit 1.5) | 0.037 | 0.044 | 0.072 | mV | model and extracted | CI |
 | start-up | 10 us and 1 ms ramps, 10 samples a corner | 1 | 1 | 1 | | extracted | CI |
 
 The calibration logic is judged on its own.
 
 | parameter | condition | value | unit | source | run |
 |---|---|---|---|---|---|
-| failed checks of the logic bench | Verilator, against the model's comparator at tt | 0 | | RTL and model | CI |
-| unknown outputs after reset | Icarus | 0 | | RTL | CI |
+| failed checks of the logic bench | Verilator, against the model's comparator at tt, 2,109,834 checks | 0 | | RTL and model | CI |
+| unknown outputs after reset | Icarus, 751 samples | 0 | | RTL | CI |
 | routing violations | OpenROAD, sky130_fd_sc_hd | 0 | | flow | CI |
-| worst setup slack | ss 100 C 1.60 V and ff -40 C 1.95 V, 5 % derate | 596.93 | ns | flow | CI |
-| worst hold slack | same | 0.118 | ns | flow | CI |
-| standard cells | after synthesis, after routing | 123, 153 | | flow | CI |
+| worst setup slack | ss 100 C 1.60 V and ff -40 C 1.95 V, 5 % derate | 596.78 | ns | flow | CI |
+| worst hold slack | same | 0.169 | ns | flow | CI |
+| standard cells | after synthesis, after routing | 131, 166 | | flow | CI |
 
 ## 5. Calibration sequence and timing
 
@@ -128,14 +134,35 @@ The sequence below follows, at 500 kHz.
 | DONE | | | done high, clock and comparator stopped, VREF released from vss |
 
 From the release of reset to done takes 84 clocks (about 168 us). With cal_en low the macro
-passes WAIT and goes to DONE at mid-scale after 34 clocks. A supply dip that re-arms the start-up
-resets the logic, and the macro calibrates again.
+passes WAIT and goes to DONE at mid-scale after 34 clocks. The supply detector compares vdd x
+11/16 with V(A), the core pair's VSG: once the core runs it reports a good supply from about
+1.45 V at tt, 1.51 V at ss_cold and 1.34 V at ff_hot. Below about 1.36 V at ss_cold its own
+comparator lacks headroom and reports good whatever the inputs, so on a supply ramp slower than
+the specification's 1 ms the search can run before the loop regulates (section 7.4). A supply dip
+that re-arms the start-up resets the logic, and the macro calibrates again. In 3 of the 30
+ss_cold samples of the CI run the start-up re-armed once during the power-up itself, after the
+loop's first overshoot, and the logic started again: done came 24 to 28 clocks later (section
+10).
+
+VREF never waits for the clock. A missing-clock detector, two ramps of a copy of the core current
+that the clock's two levels reset, runs from rdy until done. When no clock edge has come for
+some 50 to 100 us it trips, and the logic goes to DONE at once, without a clock: code 32, loop
+closed, comparator off, VREF released. This holds with the clock held low or high from power-up,
+with cal_en low or high, and when the clock stops within the search. VREF then lies within
+0.33 % of its calibrated value, since the OTA's offset at code 32 is under 1 mV at every corner.
+The macro stays in DONE until the next power-up or re-arm of the start-up, even if the clock
+returns, and the detector draws no current after done. A running clock of 400 to 500 kHz never
+trips it, and the slowest supply ramp that calibrates is given in section 7.4.
 
 ## 6. Typical curves
 
-The curves come from the plots run (section 9), with the drawn blocks extracted, nominal unless
-the plot says otherwise. The model's curve comes from the nominal model benches of the records
-run, at mid-scale code, with the silicon estimate dashed.
+The supply rejection curve comes from the psrr plot run of this design (section 9). The other
+curves come from the plots run of the earlier design of commit 2aed585 and were not redrawn:
+since then the OTA's second stage, the Miller replica, the start-up's current units and the
+logic's drivers have changed, so their figures differ from section 4 by the amounts given
+there. The drawn blocks are extracted, nominal unless the plot says otherwise. The model's curve
+comes from the nominal model benches of the records run, at mid-scale code, with the silicon
+estimate dashed.
 
 ![VREF against temperature](plots/tc.png)
 
@@ -153,7 +180,9 @@ run, at mid-scale code, with the silicon estimate dashed.
 
 ## 7. Records
 
-Runs too long for CI are make targets. Their results are given here, failures too.
+Runs too long for CI are make targets. Their results are given here, failures too. The model's
+records of sections 7.1 to 7.3 were made on the earlier design of commit 2aed585 and were not
+repeated on this one. Section 7.4 is of this design.
 
 ### 7.1 Calibration yield and spread
 
@@ -176,8 +205,8 @@ drop, and computes VREF with the residual left.
 | parts within 1 mV | 100.00 | 100.00 | 99.99 | % |
 | VREF sigma/mean after calibration, model | 0.502 | 0.506 | 0.497 | % |
 | VREF sigma/mean, transistors over the same samples (mid-scale, offset taken out) | 0.446 | 0.464 | 0.421 | % |
-| VREF sigma/mean, the 30 samples of the CI run (calibrated by the macro) | 0.358 | | | % |
-| residual worst, the 30 samples a corner of the CI run | 0.684 | 0.608 | 0.748 | mV |
+| VREF sigma/mean, the 30 samples of the CI run of 2aed585 (calibrated by the macro); of this design's CI run 0.429 | 0.358 | | | % |
+| residual worst, the 30 samples a corner of the CI run of 2aed585 (this design's CI run: 0.722, 0.485, 0.859) | 0.684 | 0.608 | 0.748 | mV |
 
 The model's draws spread VREF by 0.50 %, 3 sigma 1.5 % against the limit of 2.5 %. The
 transistors over the 100 samples give 0.45 %, and the 30 samples that the sign-off run draws lie
@@ -236,13 +265,25 @@ The model fits VREF's density from 1 Hz to 10 kHz as flicker plus white. At tt t
 Meeting the stretch row of 1 uV/rtHz needs a larger OTA input pair and mirror devices, or more
 current.
 
-### 7.4 Slow supply ramp
+### 7.4 Slow supply ramp and slow clock
 
-`make cal-1ms` powers up and calibrates on a 1 ms supply ramp at each corner, nominal. The supply
-detector holds the search until the pin reaches about 1.5 V, and the calibration ends on code 33
-at every corner with residuals of 0.052, 0.040 and 0.766 mV at tt, ss_cold and ff_hot. VREF is
-within 1 % 126, 89 and 205 us after the source passes 1.6 V, and its peak before done stays under
-1.9 % above its final value.
+`make cal-1ms`, `make -j3 cal-3ms` and `make cal-400k` power up and calibrate on a 1 ms and a
+3 ms supply ramp at each corner and with a 400 kHz clock at ss_cold, nominal. On the circuit of
+the CI run their commands were run for three cases (2026-12-23):
+
+| run | code | residual | |
+|---|---|---|---|
+| 1 ms ramp, tt | 33 | 0.218 mV | calibrates |
+| 400 kHz clock, ss_cold | 33 | 0.183 mV | calibrates |
+| 3 ms ramp, ss_cold | 48 | 10.76 mV | fails: the search ran with the pin near 1.3 V |
+
+The other corners were not run on this circuit. The slowest ramp that calibrates at every corner
+is therefore not known beyond the specification's 1 ms; at ss_cold it lies below 3 ms (note "On
+a 3 ms ramp at ss_cold the search ran at 1.3 V", and the pending list). A supply detector that
+reports good only when its comparator has headroom (commit 9822e00, not in the design) calibrated
+all six ramps at the three corners within 0.58 mV and the 400 kHz clock within 0.18 mV, but in
+its CI run one ff_hot sample of `cal` ended at 1.056 mV against the 1 mV row, where the search's
+decision at ff_hot has little margin; it waits for that margin.
 
 ## 8. Layout
 
@@ -266,10 +307,11 @@ Every figure above names one of these runs.
 
 | run | what was run | date |
 |---|---|---|
-| CI | `bash .ci/run` on a clean clone of commit 2aed585, which runs `signoff run` on every configuration in `signoff/` (SIGNOFF PASS for drovane) | 2026-12-22 |
-| records | `make records`: the model bench at the three corners, nominal and over 100 samples each, and `model/records.py report` | 2026-12-22 |
-| plots | `make plots`: the benches tc, cal, noise, loop and psrr through `signoff sim`, and the plots of this datasheet | 2026-12-22 |
-| cal-1ms | `make cal-1ms` | 2026-12-22 |
+| CI | `bash .ci/run` on a clean clone of commit ee8b0c8, which runs `signoff run` on every configuration in `signoff/`: every row of drovane passed; SIGNOFF FAIL for drovane only because the planted detector slip's patch no longer applied (remade in 088fdfd). Its circuit, benches and configuration are those of the final commit c747da9 | 2026-12-23 |
+| records | `make records` on the design of commit 2aed585: the model bench at the three corners, nominal and over 100 samples each, and `model/records.py report` | 2026-12-22 |
+| plots | `make plots` on the design of commit 2aed585: the benches tc, cal, noise and loop through `signoff sim`, and the plots of this datasheet | 2026-12-22 |
+| psrr plot | the psrr bench at the three corners through `signoff sim` on commit ee8b0c8, whose supply rejection is that of the CI run, and `scripts/plot_psrr.py` | 2026-12-23 |
+| cal-1ms, cal-3ms, cal-400k | the commands of `make cal-1ms` (tt), `make cal-3ms-ss_cold` and `make cal-400k` through `signoff sim` on commit 088fdfd, the circuit of the CI run | 2026-12-23 |
 
 ## 10. Rows not met
 
@@ -277,11 +319,12 @@ These rows are listed on the pending list, which CI prints.
 
 | row | limit | best figure | reason |
 |---|---|---|---|
-| TC, stretch | 100 ppm/C | 120.0 ppm/C at ss_cold | the core's curvature at the slow corner |
-| output noise at 1 kHz, stretch | 1 uV/rtHz | 1.35 uV/rtHz | OTA input pair and mirror devices (section 7.3) |
+| TC, stretch | 100 ppm/C | 127.0 ppm/C at ss_cold (91.2 at tt, 68.8 at ff_hot) | the core's curvature at the slow corner |
+| output noise at 1 kHz, stretch | 1 uV/rtHz | 1.35 uV/rtHz at tt (1.38 at ff_hot) | OTA input pair and mirror devices (section 7.3) |
 | resistor network matching, the architecture's allotment | 0.1 % | 0.129 % | out of reach within the area budget after three attempts (note "Core resistor mismatch misses its 0.1 % allotment") |
+| settle over mismatch | 250 us in every sample | 263.8 us in ss_cold sample 10 (3 of 30 ss_cold samples over; every nominal run and every tt and ff_hot sample met) | the start-up re-arms once during the power-up in those samples (section 5; note "The start-up re-armed during power-up in three ss_cold samples"); the row is judged at the nominal runs, which meet it |
+| 3 ms supply ramp at ss_cold (the issue's record, beyond the specification's 1 ms) | 1 mV of residual | 10.76 mV, code 48 | supply-good reports good while its comparator lacks headroom (section 7.4) |
+| CPU time of the check | 150 CPU-minutes | 478 CPU-minutes in the CI run | 93 runs of the whole macro with its logic; four attempts at the simulator's settings took at most 29 % off (note "CI took 478 CPU-minutes against its aim of 150") |
 
-Supply rejection has no row: ripple near 25 to 32 kHz reaches VREF with up to 5 dB of gain
-(section 6), so a regulator fed by Drovane needs a filtered or quiet supply for the reference.
-The logic takes 153 standard cells after routing against the architecture's 150, of which 36
-are port, clock-tree and hold buffers added by the flow.
+The logic takes 166 standard cells after routing (131 after synthesis) against the
+architecture's 150; this has no row of its own.

@@ -16,9 +16,25 @@ code 32 and the detector enabled from rdy, on the 3 ms ramp at ss_cold: rdy at v
 1.05 V against d = 0.88 V, yet out at 0.30 V and pgood high until vdd reached 1.36 V. The logic
 read pgood 32 clocks after rdy, near 1.31 V, and searched while the loop could not regulate.
 
-Fix: the mirror's diode on the d side and the output on the A side, with a second inverter, and
-out held at vss while the cell is off: a starved mirror or a core not yet up now gives pgood = 0.
-The same analog run: pgood first rises at vdd 1.521, 1.451 and 1.344 V at ss_cold, tt and ff_hot
-on the 3 ms ramp (V(A) within 3 mV of d there, the trips the cell's header gives), never while d
-lies more than 5 mV below V(A), and 40, 20 and 16 us after the start of the 10 us ramp. The
-calibration records on this cell are in the datasheet, section 7.4.
+Fix tried: the mirror's diode on the d side and the output on the A side, with a second
+inverter, and out held at vss while the cell is off, so that a starved mirror or a core not yet
+up gives pgood = 0. On the analog part pgood then first rose at vdd 1.521, 1.451 and 1.344 V at
+ss_cold, tt and ff_hot on the 3 ms ramp (V(A) within 3 mV of d there), never while d lay more
+than 5 mV below V(A).
+
+That version drew 14.0 uA after done at tt (8.5 and 18.2 uA at ss_cold and ff_hot; `cal` prints
+idd_ua), against 1.67 uA: with the cell off, the divider's switch at its bottom let d rise to
+vdd, XP conducted, and the mirror's diode fed vdd through XP and XM into out, which the hold
+device pulled to vss. Seen in a seed-7 run and the first samples of a CI run, which was stopped.
+With the divider switched at its top by a pfet instead (commit 9822e00) the analog part with the
+cell off drew 1.666 uA at tt, and every corner calibrated on 1 ms and 3 ms ramps (residuals
+0.576, 0.185 and 0.001 mV on 1 ms, 0.218, 0.185 and 0.001 mV on 3 ms at tt, ss_cold and ff_hot)
+and with a 400 kHz clock at ss_cold (0.184 mV). But its CI run (2026-12-23) ended ff_hot sample 9
+of `cal` at 1.056 mV of residual, over the 1 mV row, where the signed-off cell's CI run had every
+ff_hot sample within 0.859 mV: the search at ff_hot decides close to a step boundary (the nominal
+run there ends at 0.94 mV), and the changed cell moved that sample across it.
+
+Not fixed: the cell is back in its signed-off form (commit c747da9), and the 3 ms ramp at ss_cold
+is on the pending list. Taking the fail-safe cell needs the ff_hot search's decision margin
+understood first; the slowest ramp that calibrates at every corner is not known beyond the
+specification's 1 ms.

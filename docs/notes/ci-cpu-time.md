@@ -47,3 +47,7 @@ The row stays on the pending list with its figure. Meeting it needs fewer clock 
 run (a faster clock in the bench than the 500 kHz of the specification is not the part's case)
 or a cheaper macro model for the mismatch runs, checked against the transistors; neither is
 built.
+
+The CI run of 9822e00 (the same benches, with a supply detector since taken out), which had seven
+record runs of `cal` beside it for its first hour, printed 5067 s of wall time and 30,135 s of
+CPU (502 CPU-minutes).
