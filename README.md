@@ -74,7 +74,8 @@ ota_inpair, SIGNOFF OPEN for vref_res; drovane ended SIGNOFF FAIL only because t
 detector slip's patch no longer applied after a comment edit (note "The planted detector slip
 stopped applying"; remade in 088fdfd). The circuit, benches and configuration of ee8b0c8 are
 those of the final commit c747da9, which differs in that patch, the documents and the pending
-list; @CI6@ The three drawn blocks are extracted in every bench; the other cells are schematics
+list; a CI run of c747da9 on a clean clone (2026-12-23) had reproduced the CI run's figures in all
+93 `cal` runs when this was written and had not finished. The three drawn blocks are extracted in every bench; the other cells are schematics
 with junction areas and marked wire loads. Nominal runs per corner; "30 samples" are signoff's
 fixed-seed mismatch runs. Figures from each run's log.
 
@@ -112,7 +113,7 @@ deg), the start-up's sense device with its drain on C moves VREF 23.5 to 25.4 mV
 model, the search that ends one bit early fails the logic bench (96,885 failed checks), and the
 input quad's lower row wired like its upper row fails LVS, all in the CI run. The clock
 detector's ramp capacitor drawn a tenth of its width fails the peak row with the clock held low
-(251 to 312 %, in the CI run of 9822e00, whose only other change is the supply detector). `tc`
+(251 to 312 %, in the CI run of 9822e00, whose circuit differs only in the supply detector). `tc`
 powers up the analog copy at each temperature with the calibrated code held; `line` reads VREF
 after rests long enough for it to settle after the supply's ramp (waveforms read at tt).
 
