@@ -74,9 +74,10 @@ ota_inpair, SIGNOFF OPEN for vref_res; drovane ended SIGNOFF FAIL only because t
 detector slip's patch no longer applied after a comment edit (note "The planted detector slip
 stopped applying"; remade in 088fdfd). The circuit, benches and configuration of ee8b0c8 are
 those of the final commit c747da9, which differs in that patch, the documents and the pending
-list. A CI run of c747da9 on a clean clone (2026-12-23) had not finished when this was written;
-the `cal` runs compared with the CI run (tt sample 9, ff_hot sample 15, ss_cold sample 10) gave
-the same figures. The three drawn blocks are extracted in every bench; the other cells are
+list. A CI run of c747da9 on a clean clone with an empty HOME (2026-12-23) passed: SIGNOFF PASS
+for drovane (27 of 27 rows, 4 of 4 planted faults caught), vref_pair and ota_inpair, SIGNOFF OPEN
+for vref_res, in 3884 s of wall time and 29,274 s of CPU (487 CPU-minutes); the `cal` runs
+compared with the CI run (tt sample 9, ff_hot sample 15, ss_cold sample 10) gave the same figures. The three drawn blocks are extracted in every bench; the other cells are
 schematics with junction areas and marked wire loads. Nominal runs per corner; "30 samples" are signoff's
 fixed-seed mismatch runs. Figures from each run's log.
 
