@@ -12,13 +12,43 @@ Xfix src vdd vref 0 fixture tr=10u t2=250u t3=255u v3={vlow} t4=275u t5=285u
 Xdut vdd 0 clk src vref done drovane
 
 * 500 kHz clock at the source's level, 20 ns edges
+* The control section stops it low after each done and starts it again in the low phase at
+* 250.5 us, as the dip begins, as a PMIC's clock would run for the reference while it is not
+* done: the run spends no time on edges that the logic has gated off.
 Vclk clk 0 pulse(0 {vdd} 1u 20n 20n 0.98u 2u)
+.csparam vddc = {vdd}
 
-.options savecurrents=0 method=gear
+.options method=gear
 .save v(vref) v(done) v(src) v(vdd) v(xdut.a) v(xdut.b) v(xdut.t5) v(xdut.t4) v(xdut.t3)
 + v(xdut.t2) v(xdut.t1) v(xdut.t0)
 .control
+* first done: the clock ends with the pulse under way (pulse k rises at 1 + 2 k us)
+stop when v(done) gt 0.8 when time gt 10u
 tran 250n 650u uic
+let t_s = time[length(time) - 1]
+if t_s < 249u
+  let npl = floor((t_s - 1u) / 2u) + 1
+  alter @vclk[pulse] = [ 0 $&vddc 1u 20n 20n 0.98u 2u $&npl ]
+  delete all
+  stop when time gt 250.5u
+  resume
+end
+* the dip: the clock runs again from its next edge at 251 us
+let t_s = time[length(time) - 1]
+if t_s < 251u
+  alter @vclk[pulse] = [ 0 $&vddc 1u 20n 20n 0.98u 2u ]
+  delete all
+  stop when v(done) gt 0.8 when time gt 300u
+  resume
+end
+* second done
+let t_s = time[length(time) - 1]
+if t_s < 649u
+  let npl = floor((t_s - 1u) / 2u) + 1
+  alter @vclk[pulse] = [ 0 $&vddc 1u 20n 20n 0.98u 2u $&npl ]
+  delete all
+  resume
+end
 let dba = v(xdut.b) - v(xdut.a)
 * done against the supply, so that the dip itself does not read as a reset
 let dn = v(done) / max(v(vdd), 0.2)

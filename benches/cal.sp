@@ -15,19 +15,35 @@ Drovane cal: the whole macro powering up and calibrating, logic acting, one run 
 Xfix src vdd vref 0 fixture tr={tramp}
 Xdut vdd 0 clk src vref done drovane
 
-* clock at the source's level, 20 ns edges
-* It stops low 40 us before the end, after done, so that the supply current is read with the
-* clock stopped. A done after the stop would be the clock detector's, so it gives no figure.
-.param nclk = {floor((tramp + 145 / fclk - 40u) * fclk - 0.5)}
-.csparam tstop = {(floor((tramp + 145 / fclk - 40u) * fclk - 0.5) + 0.5) / fclk}
+* clock at the source's level, 20 ns edges, from the start to the end
+* The control section stops it low after the first done, as a PMIC would once the reference
+* reports done: the supply current is then read with the clock stopped, and the run spends no
+* time on clock edges that the logic has gated off. A done later than 40 us before the end
+* leaves no clean window after it and gives no figure.
+.param nclk = {ceil((tramp + 145 / fclk) * fclk)}
+.csparam fclkc = {fclk}
+.csparam vddc = {vdd}
 Vclk clk 0 pulse(0 {vdd} {0.5 / fclk} 20n 20n {0.5 / fclk - 20n} {1 / fclk} {nclk})
 
-.options savecurrents=0 method=gear
+.options method=gear
 .save v(vref) v(done) v(src) v(vdd) v(xdut.a) v(xdut.b) v(xdut.xan.xcore.c) v(xdut.vg)
 + v(xdut.cls) v(xdut.cph) v(xdut.xan.oout) v(xdut.t5) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1)
 + v(xdut.t0) i(v.xfix.vsrc)
 .control
+* The run pauses where done first rises with the source past 1.2 V; the clock then finishes its
+* high phase and stays low (the pulse count ends with the pulse under way), and the run resumes.
+stop when v(done) gt 0.8 when time gt $&t12c
 tran 250n $&tend uic
+let t_stop = time[length(time) - 1]
+if t_stop < tend - 1u
+  let npl = floor(t_stop * fclkc - 0.5) + 1
+  let p_td = 0.5 / fclkc
+  let p_pw = 0.5 / fclkc - 20n
+  let p_per = 1 / fclkc
+  alter @vclk[pulse] = [ 0 $&vddc $&p_td 20n 20n $&p_pw $&p_per $&npl ]
+  delete all
+  resume
+end
 let dba = v(xdut.b) - v(xdut.a)
 let dbc = v(xdut.b) - v(xdut.xan.xcore.c)
 let t1 = tend - 10u
@@ -37,7 +53,7 @@ let t1 = tend - 10u
 * 0.87 V with vdd at 0.61 V, cal on a 1 ms ramp at ff_hot).
 let t_done = -1
 meas tran t_done when v(done) = 0.8 rise = 1 td = t12c
-if t_done > tstop
+if t_done > tend - 40u
   let t_done = -1
 end
 if t_done > 0

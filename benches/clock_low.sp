@@ -25,7 +25,7 @@ Xdut vdd 0 clk cal vref done drovane
 Vclk clk 0 0
 Vcal cal 0 {cal_en * vdd}
 
-.options savecurrents=0 method=gear
+.options method=gear
 .save v(vref) v(done) v(src) v(vdd) v(clk) v(xdut.rdy) v(xdut.tout) v(xdut.xdet.rlo)
 + v(xdut.xdet.rhi)
 .control

@@ -24,7 +24,7 @@ Xdut vdd 0 clk src vref done drovane
 * 500 kHz clock at the source's level, 20 ns edges: 60 low pulses, the last ending at 120 us
 Vclk clk 0 pulse({vdd} 0 1u 20n 20n 0.98u 2u 60)
 
-.options savecurrents=0 method=gear
+.options method=gear
 .save v(vref) v(done) v(src) v(vdd) v(clk) v(xdut.rdy) v(xdut.tout) v(xdut.cmp_en)
 + v(xdut.xdet.rlo) v(xdut.xdet.rhi)
 .control

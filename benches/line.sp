@@ -20,7 +20,10 @@ Xdut vdd 0 vref vg vg a b t5 t4 t3 t2 t1 t0 cls cph crst cmp_clk cmp_en q rdy fa
 .include midscale.spice
 .save v(vref) v(b) v(xdut.xcore.c) v(vdd) v(src)
 .control
-tran 0.2u 1000u uic
+* The step is bounded at 2 us (ngspice bounds it at the print step, 0.2 us, by default): the
+* truncation control sets the steps of every edge; 0.2 us took several times the time points for
+* the same figures (note "The benches saved every device current").
+tran 0.2u 1000u 0 2u uic
 meas tran v_lo avg v(vref) from = 390u to = 400u
 meas tran v_hi avg v(vref) from = 990u to = 1000u
 meas tran v_hi_before avg v(vref) from = 940u to = 950u

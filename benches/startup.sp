@@ -26,12 +26,15 @@ Xdut vdd 0 vref vg vg a b t5 t4 t3 t2 t1 t0 cls cph crst cmp_clk cmp_en q rdy fa
 Bforce vg 0 I = {force} * 2u * (time < {tramp + 20u} ? 1 : 0) * max(0, min(1, v(vdd) - 0.5))
 .save v(vref) v(b) v(xdut.xcore.c) v(vdd) v(vg) v(rdy)
 .control
-tran 0.2u $&tend uic
+* The step is bounded at 2 us (ngspice bounds it at the print step, 0.2 us, by default): the
+* truncation control sets the steps of every edge; 0.2 us took several times the time points for
+* the same figures (note "The benches saved every device current").
+tran 0.2u $&tend 0 2u uic
 let t1 = tend - 10u
 meas tran vf_forced avg v(vref) from = t1 to = tend
 alterparam force = 0
 reset
-tran 0.2u $&tend uic
+tran 0.2u $&tend 0 2u uic
 let t1 = tend - 10u
 meas tran vf avg v(vref) from = t1 to = tend
 let dbc = v(b) - v(xdut.xcore.c)

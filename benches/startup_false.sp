@@ -20,14 +20,17 @@ Bforce vg 0 I = {force} * 2u * (time < 20u ? 1 : 0)
 + v(xdut.xcore.st)=0 v(rdy)={vdd} v(vdd)={vdd} v(src)={vdd}
 .save v(vref) v(b) v(xdut.xcore.c) v(xdut.xcore.st)
 .control
-tran 0.2u 250u uic
+* The step is bounded at 2 us (ngspice bounds it at the print step, 0.2 us, by default): the
+* truncation control sets the steps of every edge; 0.2 us took several times the time points for
+* the same figures (note "The benches saved every device current").
+tran 0.2u 250u 0 2u uic
 meas tran vf avg v(vref) from = 240u to = 250u
 meas tran st_max max v(xdut.xcore.st) from = 0 to = 100u
 let dbc = v(b) - v(xdut.xcore.c)
 meas tran bc avg dbc from = 240u to = 250u
 alterparam force = 1
 reset
-tran 0.2u 250u uic
+tran 0.2u 250u 0 2u uic
 meas tran vf_forced avg v(vref) from = 240u to = 250u
 let vnat = tran1.vf
 let bcn = tran1.bc

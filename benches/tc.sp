@@ -14,6 +14,7 @@ Drovane tc: calibrate at 27 C with the logic, hold the code on an analog-only co
 .include fixture.spice
 .include ../cells/drovane.spice
 Vclk clk 0 pulse(0 {vdd} 1u 20n 20n 0.98u 2u)
+.csparam vddc = {vdd}
 Xfix src vdd vref 0 fixture
 Xcal vdd 0 clk src vref done drovane
 Xfix2 src2 vdd2 vref2 0 fixture
@@ -43,7 +44,16 @@ Vadone adone   0 {vdd}
 + v(b) v(xdut.xcore.c) v(vref2)
 .control
 option temp = 27
+* the calibrating instance's clock stops low after done, as in cal (pulse k rises at 1 + 2 k us)
+stop when v(done) gt 0.8 when time gt 10u
 tran 250n 300u uic
+let t_s = time[length(time) - 1]
+if t_s < 299u
+  let npl = floor((t_s - 1u) / 2u) + 1
+  alter @vclk[pulse] = [ 0 $&vddc 1u 20n 20n 0.98u 2u $&npl ]
+  delete all
+  resume
+end
 let t_done = -1
 meas tran t_done when v(done) = 0.8 rise = 1
 if t_done > 0
@@ -65,8 +75,9 @@ if t_done > 0
   * are kept in shell variables, since each run opens a new plot. A point where the core does not
   * conduct or VREF lies outside 0.1 to 1.2 V voids the figure. The clock is held low in these
   * runs: the calibrating instance is idle there, and its clock edges alone would cost most of
-  * each run's time.
-  alter @vclk[pulse] = [ 0 0 1u 20n 20n 0.98u 2u ]
+  * each run's time; its first edge is set a second away, since a pulse held at 0 V still
+  * places a time point at each of its corners. The step is bounded at 2 us, as in startup.
+  alter @vclk[pulse] = [ 0 0 1 20n 20n 1 2 ]
   set ok = 1
   set vmax = 0
   set vmin = 10
@@ -74,7 +85,7 @@ if t_done > 0
   foreach tk 0 10 20 27 30 40 50 60 70
     set got = 0
     option temp = $tk
-    tran 0.5u 250u uic
+    tran 0.5u 250u 0 2u uic
     let dbc = v(b) - v(xdut.xcore.c)
     meas tran bcx avg dbc from = 240u to = 250u
     meas tran vr avg v(vref2) from = 240u to = 250u

@@ -27,13 +27,10 @@ XMU1g mu1_7 vg mu1_6 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd
 XMU1h nd    vg mu1_7 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * NMOS diode and tail (5 units): 0.5 / 20 um each, weak inversion at about 11 nA (W = 0.42 um at L =
 * 20 um stops ngspice at ss: a BSIM parameter check fails; note "pfet_01v8 and nfet_01v8 at W = 0.42
-* um, L = 20 um stop ngspice at ss")
+* um, L = 20 um stop ngspice at ss"). The tail's five units are one instance, mult = m = 5: the
+* kit divides its Vth draw by sqrt(mult), as five separate draws would average.
 XMNd  nd   nd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNt1 tail nd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNt2 tail nd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNt3 tail nd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNt4 tail nd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNt5 tail nd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMNt  tail nd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 mult=5 m=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * Sense pair: 4/4 um, weak inversion at 20 to 40 nA; gates at B and C draw no current
 XMD1  st   b tail vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMD2  vdd  c tail vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58

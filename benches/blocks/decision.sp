@@ -55,7 +55,7 @@ Vck1  ck1    0 pulse(0 {vdd} {84u + 4u - 0.01u} 20n 20n {1u - 0.02u} {tref + 8u}
 Vck2  cmp_clk ck1 pulse(0 {vdd} {84u + 6u - 0.01u} 20n 20n {1u - 0.02u} {tref + 8u})
 Rcen  cmp_en 0 1g
 
-.options savecurrents=0 method=gear
+.options method=gear
 .save v(a) v(b) v(q) v(cmp_clk) v(vdd)
 .control
 
