@@ -29,7 +29,9 @@ Vcal cal 0 {cal_en * vdd}
 .save v(vref) v(done) v(src) v(vdd) v(clk) v(xdut.rdy) v(xdut.tout) v(xdut.xdet.rlo)
 + v(xdut.xdet.rhi)
 .control
-tran 0.2u $&tend uic
+* The step is bounded at 1 us: the truncation control sets the steps of every edge (note "The
+* benches saved every device current").
+tran 0.2u $&tend 0 1u uic
 let t_done = -1
 meas tran t_done when v(done) = 0.8 rise = 1
 if t_done > 0

@@ -28,7 +28,9 @@ Vclk clk 0 pulse({vdd} 0 1u 20n 20n 0.98u 2u 60)
 .save v(vref) v(done) v(src) v(vdd) v(clk) v(xdut.rdy) v(xdut.tout) v(xdut.cmp_en)
 + v(xdut.xdet.rlo) v(xdut.xdet.rhi)
 .control
-tran 0.2u $&tend uic
+* The step is bounded at 1 us: the truncation control sets the steps of every edge (note "The
+* benches saved every device current").
+tran 0.2u $&tend 0 1u uic
 
 * the stop within the search: cmp_en high at the last edge
 meas tran en_stop find v(xdut.cmp_en) at = 120.1u
