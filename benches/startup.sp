@@ -22,8 +22,11 @@ Xfix src vdd vref 0 fixture tr={tramp}
 Xdut vdd 0 vref vg vg a b t5 t4 t3 t2 t1 t0 cls cph crst cmp_clk cmp_en q rdy fast pgood adone drovane_analog
 .include midscale.spice
 * The forced sink grows with the pin from 0.5 to 1.5 V: a full 2 uA from a supply of a few mV
-* drove vg below ground and took the simulator down to nanosecond steps for hundreds of us.
-Bforce vg 0 I = {force} * 2u * (time < {tramp + 20u} ? 1 : 0) * max(0, min(1, v(vdd) - 0.5))
+* drove vg below ground and took the simulator down to nanosecond steps for hundreds of us. It
+* ends on a 1 us ramp whose corners are time points: ended by a comparison on time inside a 2 us
+* step, it left one ss_cold sample's forced run dead (note "The benches saved every device current").
+Vfg fgate 0 pwl(0 1 {tramp + 20u} 1 {tramp + 21u} 0)
+Bforce vg 0 I = {force} * 2u * v(fgate) * max(0, min(1, v(vdd) - 0.5))
 .save v(vref) v(b) v(xdut.xcore.c) v(vdd) v(vg) v(rdy)
 .control
 * The step is bounded at 2 us (ngspice bounds it at the print step, 0.2 us, by default): the

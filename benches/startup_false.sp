@@ -15,7 +15,9 @@ Drovane startup_false: the macro leaves the false state of the plan's second rev
 Xfix src vdd vref 0 fixture tr=1n
 Xdut vdd 0 vref vg vg a b t5 t4 t3 t2 t1 t0 cls cph crst cmp_clk cmp_en q rdy fast pgood adone drovane_analog
 .include midscale.spice
-Bforce vg 0 I = {force} * 2u * (time < 20u ? 1 : 0)
+* the forced sink ends on a 1 us ramp whose corners are time points, as in startup
+Vfg fgate 0 pwl(0 1 20u 1 21u 0)
+Bforce vg 0 I = {force} * 2u * v(fgate)
 .ic v(a)=0.53 v(b)=0.53 v(xdut.xcore.c)=0.53 v(vref)=0.27 v(vg)={vdd - 1.05}
 + v(xdut.xcore.st)=0 v(rdy)={vdd} v(vdd)={vdd} v(src)={vdd}
 .save v(vref) v(b) v(xdut.xcore.c) v(xdut.xcore.st)

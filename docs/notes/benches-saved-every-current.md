@@ -34,7 +34,17 @@ Fix, each counted on the decks of `signoff sim` rerun by hand with their own .sp
   figures; the edges after done cost some 16 time points each with nothing to act on.
 - tc's temperature runs with the held clock's first edge a second away and a step bound of 2 us:
   21 s a temperature instead of 60, VREF within 0.4 uV.
-- startup, line and startup_false with a step bound of 2 us.
+- startup, line and startup_false with a step bound of 2 us. In the first CI run with it (commit
+  62ecb6c, 2026-12-23) the forced run of ss_cold sample 6 of startup (10 us ramp), the bench's
+  reference, ended dead, VREF at 2 uV, so the sample printed started = 0; its natural run started
+  (0.597647 V). The forced sink had ended on a comparison of time inside a 2 us step; vg rose
+  to 1.56 V within that step and the run stayed there, with the OTA's first-stage output at
+  -0.91 V (read from the run's final point; not analysed further). The same deck with a 0.2 us
+  bound started. The sink now ends on a 1 us ramp of a PWL source, whose corners are time points:
+  that deck then started (t_start_us 92.5), and `signoff sim ... startup --corner ss_cold` started
+  every sample. startup_false's sink ends the same way.
+- clock_low and clock_stop with a step bound of 1 us: 33 s and 35 s at tt against 60 s and 52 s,
+  the same figures.
 
 Tried and not taken: the trapezoidal rule (14 % fewer iterations; the note "The cal bench stepped
 across comparator decisions" keeps gear); a smooth clock without corners (37 % fewer accepted time
