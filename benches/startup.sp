@@ -23,21 +23,20 @@ Xdut vdd 0 vref vg vg a b t5 t4 t3 t2 t1 t0 cls cph crst cmp_clk cmp_en q rdy fa
 .include midscale.spice
 * The forced sink grows with the pin from 0.5 to 1.5 V: a full 2 uA from a supply of a few mV
 * drove vg below ground and took the simulator down to nanosecond steps for hundreds of us. It
-* ends on a 1 us ramp whose corners are time points: ended by a comparison on time inside a 2 us
-* step, it left one ss_cold sample's forced run dead (note "The benches saved every device current").
+* ends on a 1 us ramp whose corners are time points.
 Vfg fgate 0 pwl(0 1 {tramp + 20u} 1 {tramp + 21u} 0)
 Bforce vg 0 I = {force} * 2u * v(fgate) * max(0, min(1, v(vdd) - 0.5))
 .save v(vref) v(b) v(xdut.xcore.c) v(vdd) v(vg) v(rdy)
 .control
-* The step is bounded at 2 us (ngspice bounds it at the print step, 0.2 us, by default): the
-* truncation control sets the steps of every edge; 0.2 us took several times the time points for
-* the same figures (note "The benches saved every device current").
-tran 0.2u $&tend 0 2u uic
+* The step stays bounded at the print step, 0.2 us: with a bound of 2 us the forced reference
+* run ended dead in one sample at ss_cold and one at tt (note "The benches saved every device
+* current").
+tran 0.2u $&tend uic
 let t1 = tend - 10u
 meas tran vf_forced avg v(vref) from = t1 to = tend
 alterparam force = 0
 reset
-tran 0.2u $&tend 0 2u uic
+tran 0.2u $&tend uic
 let t1 = tend - 10u
 meas tran vf avg v(vref) from = t1 to = tend
 let dbc = v(b) - v(xdut.xcore.c)

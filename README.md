@@ -68,38 +68,40 @@ under 1 mV at every corner, so VREF lies within 0.33 % of its calibrated value t
 
 ## Results
 
-Run: `bash .ci/run` on a clean clone of commit ee8b0c8 with an empty HOME (2026-12-23, the *CI
-run*): every row of signoff/drovane.toml passed (27 of 27), SIGNOFF PASS for vref_pair and
-ota_inpair, SIGNOFF OPEN for vref_res; drovane ended SIGNOFF FAIL only because the planted
-detector slip's patch no longer applied after a comment edit (note "The planted detector slip
-stopped applying"; remade in 088fdfd). The circuit, benches and configuration of ee8b0c8 are
-those of the final commit c747da9, which differs in that patch, the documents and the pending
-list. A CI run of c747da9 on a clean clone with an empty HOME (2026-12-23) passed: SIGNOFF PASS
-for drovane (27 of 27 rows, 4 of 4 planted faults caught), vref_pair and ota_inpair, SIGNOFF OPEN
-for vref_res, in 3884 s of wall time and 29,274 s of CPU (487 CPU-minutes); the `cal` runs
-compared with the CI run (tt sample 9, ff_hot sample 15, ss_cold sample 10) gave the same figures. The three drawn blocks are extracted in every bench; the other cells are
-schematics with junction areas and marked wire loads. Nominal runs per corner; "30 samples" are signoff's
-fixed-seed mismatch runs. Figures from each run's log.
+Run: `bash .ci/run` on a clean clone of commit 62ecb6c with an empty HOME (2026-12-23, the *CI
+run*): 26 of the 27 rows of signoff/drovane.toml passed and the planted faults were caught (4 of
+4); the startup row failed in ss_cold sample 6 (10 us ramp), whose forced reference run ended
+dead with a 2 us step bound while its natural start reached 0.597647 V; SIGNOFF FAIL for
+drovane, SIGNOFF PASS for vref_pair and ota_inpair, SIGNOFF OPEN for vref_res; 1453 s of wall
+time and 181 CPU-minutes. A CI run of e6f4d75 (the forced sink ended on a PWL ramp) failed the
+same way in tt sample 8 (167 CPU-minutes, 1335 s); the startup bench is back at its 0.2 us bound
+in the last commit, which passed `signoff sim ... startup` at tt and ss_cold but was not run
+through CI. The figures below are the CI run's, whose `cal`, `tc`, `brownout`, clock, loop,
+supply-rejection, noise, line and model benches are those of the last commit. Earlier CI runs
+(ee8b0c8, c747da9) passed with SIGNOFF PASS for drovane in 478 and 487 CPU-minutes. The three
+drawn blocks are extracted in every bench; the other cells are schematics with junction areas
+and marked wire loads. Nominal runs per corner; "30 samples" are signoff's fixed-seed mismatch
+runs. Figures from each run's log.
 
 | row (limit) | tt | ss_cold | ff_hot | met |
 |---|---|---|---|---|
 | VREF after calibration, nominal (about 0.6 V) | 0.5963 V | 0.5980 V | 0.5931 V | - |
 | code reached by the search, nominal | 32 | 33 | 32 | - |
-| offset before calibration, nominal (printed) | -0.63 mV | +0.11 mV | -0.79 mV | - |
-| residual offset, nominal; worst of 30 samples (at most 1 mV, every sample) | 0.578 mV; 0.722 | 0.179 mV; 0.485 | 0.941 mV; 0.859 | yes |
-| VREF spread, 30 samples at tt (sigma/mean at most 0.833 %) | 0.429 % | - | - | yes |
-| settle from the source at 1.6 V, done and VREF within 1 % (at most 250 us, nominal); samples, printed | 199.4 us; 196.8 to 200.0 | 207.8 us; 207.0 to 263.8 | 192.6 us; 191.9 to 193.4 | yes at nominal; 3 samples at ss_cold over, pending |
+| offset before calibration, nominal (printed) | -0.63 mV | +0.10 mV | -0.79 mV | - |
+| residual offset, nominal; worst of 30 samples (at most 1 mV, every sample) | 0.578 mV; 0.596 | 0.180 mV; 0.683 | 0.941 mV; 0.944 | yes |
+| VREF spread, 30 samples at tt (sigma/mean at most 0.833 %) | 0.453 % | - | - | yes |
+| settle from the source at 1.6 V, done and VREF within 1 % (at most 250 us, nominal); samples, printed | 199.4 us; 196.7 to 200.2 | 207.7 us; 206.2 to 259.4 | 192.5 us; 191.9 to 193.7 | yes at nominal; 1 sample at ss_cold over, pending |
 | supply current after done, clock stopped (at most 4 uA at tt; the project's budget at most 1.8 uA at tt) | 1.671 uA | 1.457 uA | 2.088 uA | yes |
 | VREF's peak before done (project's row, at most 110 %, every sample) | 6.3 % | 3.8 % | 9.2 % | yes |
-| brown-out to 0.8 V: recalibrates, residual, peak from the dip (project's rows); VREF from done's fall to the second done (printed: the dip's decay at done's fall, then under 6.2 % at tt, waveform read) | 1, 0.577 mV, 99.99 %; 37.5 % | 1, 0.184 mV, 99.97 %; 21.6 % | 1, 0.941 mV, 100.00 %; 50.6 % | yes |
-| supply rejection at 1 kHz, closed loop, mid-scale (project's row, at least 40 dB) | 65.7 dB | 59.3 dB | 75.2 dB | yes |
-| least supply rejection, 1 Hz to 10 MHz (project's row, at least 20 dB), and its frequency | 33.5 dB, 35 kHz | 29.8 dB, 28 kHz | 34.1 dB, 224 kHz | yes |
-| clock held low from power-up, cal_en 0 and 1: VREF against its calibrated nominal (project's row, at most 2 %); peak (at most 110 %); detector trip after rdy (printed) | 0.000 %; 100.0 %; 72.3 us | 0.33 %; 100.0 %; 90.2 us | 0.001 %; 100.0 %; 54.8 us | yes |
+| brown-out to 0.8 V: recalibrates, residual, peak from the dip (project's rows); VREF from done's fall to the second done (printed: the dip's decay at done's fall, then under 6.2 % at tt, waveform read) | 1, 0.577 mV, 99.99 %; 37.9 % | 1, 0.184 mV, 99.98 %; 21.6 % | 1, 0.941 mV, 100.00 %; 49.5 % | yes |
+| supply rejection at 1 kHz, closed loop, mid-scale (project's row, at least 40 dB) | 65.0 dB | 59.3 dB | 75.2 dB | yes |
+| least supply rejection, 1 Hz to 10 MHz (project's row, at least 20 dB), and its frequency | 33.6 dB, 35 kHz | 29.8 dB, 28 kHz | 34.1 dB, 224 kHz | yes |
+| clock held low from power-up, cal_en 0 and 1: VREF against its calibrated nominal (project's row, at most 2 %); peak (at most 110 %); detector trip after rdy (printed) | 0.000 %; 100.0 %; 72.6 us | 0.33 %; 100.0 %; 91.0 us | 0.001 %; 100.1 %; 55.1 us | yes |
 | clock stopped high in the search: VREF against its calibrated nominal (at most 2 %); peak (at most 110 %) | 0.000 %; 100.0 % | 0.33 %; 100.0 % | 0.001 %; 100.0 % | yes |
-| TC, box 0 to 70 C, code from 27 C held (at most 200; stretch 100 ppm/C) | 91.2 | 127.0 | 68.8 | yes; stretch no at ss_cold |
+| TC, box 0 to 70 C, code from 27 C held (at most 200; stretch 100 ppm/C) | 91.2 | 116.4 | 68.8 | yes; stretch no at ss_cold |
 | line sensitivity 1.6 to 1.98 V, mid-scale code (at most 3 %/V) | 0.004 %/V | 0.007 %/V | 0.028 %/V | yes |
-| loop phase margin (at least 45 deg) | 58.0 deg | 63.1 deg | 53.5 deg | yes |
-| loop gain margin, DC gain (positive: negative feedback) | 24.0 dB, 79.6 dB | 23.2 dB, 79.0 dB | 25.5 dB, 76.1 dB | - |
+| loop phase margin (at least 45 deg) | 58.2 deg | 63.1 deg | 53.5 deg | yes |
+| loop gain margin, DC gain (positive: negative feedback) | 23.9 dB, 79.7 dB | 23.2 dB, 79.0 dB | 25.5 dB, 76.1 dB | - |
 | start-up, 10 us and 1 ms ramps, 10 samples each (1 every sample) | 1 | 1 | 1 | yes |
 | start from the false state of the plan's second review (project's row) | 1 | 1 | 1 | yes |
 | output noise at 1 kHz (stretch: at most 1 uV/rtHz) | 1.35 | 1.37 | 1.38 | stretch no |
@@ -108,27 +110,29 @@ fixed-seed mismatch runs. Figures from each run's log.
 | reset test, unknown outputs over 751 samples (at most 0) | 0 | - | - | yes |
 | flow: routing violations; worst setup and hold slack over ss 100 C 1.60 V and ff -40 C 1.95 V with a 5 % derate | 0; 596.78 ns, 0.169 ns | - | - | yes |
 
-Every `cal` run (93) printed core_ok = 1 and all its figures after done; the search reached 8,
+Every `cal` run (93) printed core_ok = 1 and all its figures after done; the search reached 9,
 9 and 7 distinct codes over the samples at tt, ss_cold and ff_hot. The planted faults: the
 output-side Miller plate switch on the wrong phase fails the loop's phase margin (-67.1 to -60.3
 deg), the start-up's sense device with its drain on C moves VREF 23.5 to 25.4 mV away from the
 model, the search that ends one bit early fails the logic bench (96,885 failed checks), and the
-input quad's lower row wired like its upper row fails LVS, all in the CI run. The clock
+input quad's lower row wired like its upper row fails LVS, figures of the CI run of ee8b0c8 (the CI run above caught all four; its fault figures were not read). The clock
 detector's ramp capacitor drawn a tenth of its width fails the peak row with the clock held low
 (251 to 312 %, in the CI run of 9822e00, whose circuit differs only in the supply detector). `tc`
 powers up the analog copy at each temperature with the calibrated code held; `line` reads VREF
 after rests long enough for it to settle after the supply's ramp (waveforms read at tt).
 
-In three of the 30 ss_cold samples (7, 10 and 12) the start-up re-armed once during the
-power-up, after the loop's first overshoot on vg, the logic started again, and VREF settled 256
-to 264 us after the source passed 1.6 V (note "The start-up re-armed during power-up in three
-ss_cold samples"). The settle row is judged at the nominal run, which meets it; the samples'
-figure is on the pending list.
+In one of the 30 ss_cold samples (7) VREF settled 259.4 us after the source passed 1.6 V. In
+the earlier draws three such samples showed the start-up re-arming once during the power-up,
+after the loop's first overshoot on vg, and the logic starting again (note "The start-up re-armed
+during power-up in three ss_cold samples"); this sample's waveform was not read. The settle row
+is judged at the nominal run, which meets it; the samples' figure is on the pending list. The
+trim DAC's unit groups are now one instance each (note "The benches saved every device current"),
+so every sample draws other mismatch than in the earlier CI runs.
 
 The sample `signoff sim signoff/drovane.toml cal --corner tt --samples 2 --seed 7` of the
-earlier review (sample 70001) runs whole on this circuit: code 33, residual 0.079 mV, settle
-197.2 us (sample 70002: code 32, 0.411 mV; run on 088fdfd, 2026-12-23). signoff takes 0 or 2 or more samples, so
-`--samples 1` is refused.
+earlier review (sample 70001) runs whole on this circuit: code 30, residual 0.214 mV, settle
+197.5 us (sample 70002: code 33, 0.121 mV; run on af98d66, whose cal bench is that of the CI run,
+2026-12-23). signoff takes 0 or 2 or more samples, so `--samples 1` is refused.
 
 The search reaches the best code of a sweep of every code in the same sample, or its neighbour,
 in every sample at every corner (note "Search against the best code"). The power-up and search at
@@ -199,10 +203,10 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on
 
 CI (`.ci/run`) installs what it uses and runs `make check`, and prints its wall time and its CPU
 time (user plus system of every process it ran). In the CI run above, on this 8-core machine:
-3928 s of wall time and 28,684 s of CPU (478 CPU-minutes), against an aim of 150 CPU-minutes,
-so that the check fits 120 minutes on a 2-core machine: unmet, and on the pending list. Of it,
-`cal`'s 93 runs of the whole macro with its logic take some two thirds (note "CI took 478
-CPU-minutes against its aim of 150", which also gives four attempts at the simulator's settings).
+1453 s of wall time and 10,910 s of CPU (181 CPU-minutes; 167 in the run of e6f4d75), from 478
+and 487 before the fixes of the note "The benches saved every device current", against an aim of
+150 CPU-minutes so that the check fits 120 minutes on a 2-core machine: unmet, and on the pending
+list. `cal`'s 93 runs of the whole macro with its logic take some 126 of them.
 
 ## Documents
 

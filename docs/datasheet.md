@@ -85,27 +85,27 @@ named in section 9.
 | parameter | condition | min | typ | max | unit | source | run |
 |---|---|---|---|---|---|---|---|
 | VREF after calibration | nominal, three corners | 0.5931 | 0.5963 | 0.5980 | V | extracted | CI |
-| VREF spread, sigma/mean | 30 samples at tt (limit 0.833) | | 0.429 | | % | extracted | CI |
+| VREF spread, sigma/mean | 30 samples at tt (limit 0.833) | | 0.453 | | % | extracted | CI |
 | VREF spread, sigma/mean | 10,000 draws a corner, design of 2aed585 | 0.497 | 0.502 | 0.506 | % | model | records |
-| residual OTA offset after calibration, magnitude | nominal and 30 samples a corner (limit 1 mV) | 0.005 | 0.578 | 0.941 | mV | extracted | CI |
-| OTA offset before calibration | nominal | -0.79 | -0.63 | +0.11 | mV | extracted | CI |
-| OTA offset before calibration | 30 samples a corner | -5.04 | | +3.69 | mV | extracted | CI |
+| residual OTA offset after calibration, magnitude | nominal and 30 samples a corner (limit 1 mV) | 0.003 | 0.578 | 0.944 | mV | extracted | CI |
+| OTA offset before calibration | nominal | -0.79 | -0.63 | +0.10 | mV | extracted | CI |
+| OTA offset before calibration | 30 samples a corner | -7.66 | | +12.50 | mV | extracted | CI |
 | trim step, input-referred | nominal, at the corner's temperature, design of 2aed585 | 0.72 | 0.82 | 0.97 | mV | model | records |
-| temperature coefficient, box, 0 to 70 C | code from 27 C held (limit 200) | 68.8 | 91.2 | 127.0 | ppm/C | extracted | CI |
+| temperature coefficient, box, 0 to 70 C | code from 27 C held (limit 200) | 68.8 | 91.2 | 116.4 | ppm/C | extracted | CI |
 | temperature coefficient, silicon estimate | code from 27 C held, kit card's res_xhigh_po coefficients, design of 2aed585 | 70.2 | 95.8 | 121.5 | ppm/C | model | records |
 | line sensitivity, 1.6 to 1.98 V | mid-scale code (limit 3) | 0.004 | 0.004 | 0.028 | %/V | extracted | CI |
-| VREF within 1 % and done, from the supply source at 1.6 V | 10 us ramp, nominal (limit 250) | 192.6 | 199.4 | 207.8 | us | extracted | CI |
-| VREF within 1 % and done, from the supply source at 1.6 V | 10 us ramp, 30 samples a corner | 191.9 | | 263.8 | us | extracted | CI |
-| supply current after done, clock stopped | nominal and 30 samples a corner (limit 4 at tt; the project's budget 1.8 at tt) | 1.44 | 1.67 | 2.21 | uA | extracted | CI |
+| VREF within 1 % and done, from the supply source at 1.6 V | 10 us ramp, nominal (limit 250) | 192.5 | 199.4 | 207.7 | us | extracted | CI |
+| VREF within 1 % and done, from the supply source at 1.6 V | 10 us ramp, 30 samples a corner | 191.9 | | 259.4 | us | extracted | CI |
+| supply current after done, clock stopped | nominal and 30 samples a corner (limit 4 at tt; the project's budget 1.8 at tt) | 1.43 | 1.67 | 2.19 | uA | extracted | CI |
 | VREF's peak before done, against its final value | power-up, nominal and 30 samples a corner (limit 110) | 3.7 | 6.3 | 9.2 | % | extracted | CI |
-| supply rejection, source through 1 kohm to VREF | 1 kHz, closed loop, mid-scale code (limit 40) | 59.3 | 65.7 | 75.2 | dB | extracted | CI |
-| supply rejection, least over 1 Hz to 10 MHz | at 28 kHz, 35 kHz and 224 kHz at ss_cold, tt, ff_hot (limit 20) | 29.8 | 33.5 | 34.1 | dB | extracted | CI |
+| supply rejection, source through 1 kohm to VREF | 1 kHz, closed loop, mid-scale code (limit 40) | 59.3 | 65.0 | 75.2 | dB | extracted | CI |
+| supply rejection, least over 1 Hz to 10 MHz | at 28 kHz, 35 kHz and 224 kHz at ss_cold, tt, ff_hot (limit 20) | 29.8 | 33.6 | 34.1 | dB | extracted | CI |
 | VREF without a clock, against its calibrated nominal | clock held low from power-up or stopped high in the search, cal_en 0 and 1 (limit 2) | 0.000 | 0.000 | 0.33 | % | extracted | CI |
-| VREF's peak without a clock, against its final value | same (limit 110) | 100.0 | 100.0 | 100.0 | % | extracted | CI |
-| missing-clock trip after rdy | clock held low from power-up | 54.8 | 72.3 | 90.2 | us | extracted | CI |
-| loop phase margin | VREF loaded (limit 45) | 53.5 | 58.0 | 63.1 | deg | extracted | CI |
-| loop gain margin | | 23.2 | 24.0 | 25.5 | dB | extracted | CI |
-| loop gain at DC | | 76.1 | 79.6 | 79.6 | dB | extracted | CI |
+| VREF's peak without a clock, against its final value | same (limit 110) | 100.0 | 100.0 | 100.1 | % | extracted | CI |
+| missing-clock trip after rdy | clock held low from power-up | 55.1 | 72.6 | 91.0 | us | extracted | CI |
+| loop phase margin | VREF loaded (limit 45) | 53.5 | 58.2 | 63.1 | deg | extracted | CI |
+| loop gain margin | | 23.2 | 23.9 | 25.5 | dB | extracted | CI |
+| loop gain at DC | | 76.1 | 79.7 | 79.7 | dB | extracted | CI |
 | output noise density | 1 kHz (stretch 1) | 1.35 | 1.35 | 1.38 | uV/rtHz | extracted | CI |
 | model VREF against the transistors, worst | 0 to 70 C, mid-scale code, nominal (limit 1.5) | 0.037 | 0.044 | 0.072 | mV | model and extracted | CI |
 | start-up | 10 us and 1 ms ramps, 10 samples a corner | 1 | 1 | 1 | | extracted | CI |
@@ -139,10 +139,10 @@ passes WAIT and goes to DONE at mid-scale after 34 clocks. The supply detector c
 1.45 V at tt, 1.51 V at ss_cold and 1.34 V at ff_hot. Below about 1.36 V at ss_cold its own
 comparator lacks headroom and reports good whatever the inputs, so on a supply ramp slower than
 the specification's 1 ms the search can run before the loop regulates (section 7.4). A supply dip
-that re-arms the start-up resets the logic, and the macro calibrates again. In 3 of the 30
-ss_cold samples of the CI run the start-up re-armed once during the power-up itself, after the
-loop's first overshoot, and the logic started again: done came 24 to 28 clocks later (section
-10).
+that re-arms the start-up resets the logic, and the macro calibrates again. In the earlier draws, 3 of the 30
+ss_cold samples re-armed the start-up once during the power-up itself, after the loop's first
+overshoot, and the logic started again; in the CI run one ss_cold sample settled in 259.4 us
+(section 10).
 
 VREF never waits for the clock. A missing-clock detector, two ramps of a copy of the core current
 that the clock's two levels reset, runs from rdy until done. When no clock edge has come for
@@ -205,8 +205,8 @@ drop, and computes VREF with the residual left.
 | parts within 1 mV | 100.00 | 100.00 | 99.99 | % |
 | VREF sigma/mean after calibration, model | 0.502 | 0.506 | 0.497 | % |
 | VREF sigma/mean, transistors over the same samples (mid-scale, offset taken out) | 0.446 | 0.464 | 0.421 | % |
-| VREF sigma/mean, the 30 samples of the CI run of 2aed585 (calibrated by the macro); of this design's CI run 0.429 | 0.358 | | | % |
-| residual worst, the 30 samples a corner of the CI run of 2aed585 (this design's CI run: 0.722, 0.485, 0.859) | 0.684 | 0.608 | 0.748 | mV |
+| VREF sigma/mean, the 30 samples of the CI run of 2aed585 (calibrated by the macro); of this design's CI run 0.453 | 0.358 | | | % |
+| residual worst, the 30 samples a corner of the CI run of 2aed585 (this design's CI run: 0.596, 0.683, 0.944) | 0.684 | 0.608 | 0.748 | mV |
 
 The model's draws spread VREF by 0.50 %, 3 sigma 1.5 % against the limit of 2.5 %. The
 transistors over the 100 samples give 0.45 %, and the 30 samples that the sign-off run draws lie
@@ -307,7 +307,7 @@ Every figure above names one of these runs.
 
 | run | what was run | date |
 |---|---|---|
-| CI | `bash .ci/run` on a clean clone of commit ee8b0c8, which runs `signoff run` on every configuration in `signoff/`: every row of drovane passed; SIGNOFF FAIL for drovane only because the planted detector slip's patch no longer applied (remade in 088fdfd). Its circuit, benches and configuration are those of the final commit c747da9 | 2026-12-23 |
+| CI | `bash .ci/run` on a clean clone of commit 62ecb6c, which runs `signoff run` on every configuration in `signoff/`: 26 of 27 rows of drovane passed, the startup row failed in one ss_cold sample whose forced reference ended dead with a 2 us step bound (put back to 0.2 us since, not rerun through CI); faults 4 of 4 caught. Its other benches are those of the last commit | 2026-12-23 |
 | records | `make records` on the design of commit 2aed585: the model bench at the three corners, nominal and over 100 samples each, and `model/records.py report` | 2026-12-22 |
 | plots | `make plots` on the design of commit 2aed585: the benches tc, cal, noise and loop through `signoff sim`, and the plots of this datasheet | 2026-12-22 |
 | psrr plot | the psrr bench at the three corners through `signoff sim` on commit ee8b0c8, whose supply rejection is that of the CI run, and `scripts/plot_psrr.py` | 2026-12-23 |
@@ -319,12 +319,12 @@ These rows are listed on the pending list, which CI prints.
 
 | row | limit | best figure | reason |
 |---|---|---|---|
-| TC, stretch | 100 ppm/C | 127.0 ppm/C at ss_cold (91.2 at tt, 68.8 at ff_hot) | the core's curvature at the slow corner |
+| TC, stretch | 100 ppm/C | 116.4 ppm/C at ss_cold (91.2 at tt, 68.8 at ff_hot) | the core's curvature at the slow corner |
 | output noise at 1 kHz, stretch | 1 uV/rtHz | 1.35 uV/rtHz at tt (1.38 at ff_hot) | OTA input pair and mirror devices (section 7.3) |
 | resistor network matching, the architecture's allotment | 0.1 % | 0.129 % | out of reach within the area budget after three attempts (note "Core resistor mismatch misses its 0.1 % allotment") |
-| settle over mismatch | 250 us in every sample | 263.8 us in ss_cold sample 10 (3 of 30 ss_cold samples over; every nominal run and every tt and ff_hot sample met) | the start-up re-arms once during the power-up in those samples (section 5; note "The start-up re-armed during power-up in three ss_cold samples"); the row is judged at the nominal runs, which meet it |
+| settle over mismatch | 250 us in every sample | 259.4 us in ss_cold sample 7 (1 of 30 ss_cold samples over; every nominal run and every tt and ff_hot sample met) | in the earlier draws the start-up re-armed once during the power-up in such samples (section 5; note "The start-up re-armed during power-up in three ss_cold samples"); this sample's waveform was not read; the row is judged at the nominal runs, which meet it |
 | 3 ms supply ramp at ss_cold (the issue's record, beyond the specification's 1 ms) | 1 mV of residual | 10.76 mV, code 48 | supply-good reports good while its comparator lacks headroom (section 7.4) |
-| CPU time of the check | 150 CPU-minutes | 478 CPU-minutes in the CI run | 93 runs of the whole macro with its logic; four attempts at the simulator's settings took at most 29 % off (note "CI took 478 CPU-minutes against its aim of 150") |
+| CPU time of the check | 150 CPU-minutes | 181 CPU-minutes in the CI run (478 before the fixes of the note "The benches saved every device current") | 93 runs of the whole macro with its logic take some 126 (note "CI took 478 CPU-minutes against its aim of 150") |
 
 The logic takes 166 standard cells after routing (131 after synthesis) against the
 architecture's 150; this has no row of its own.

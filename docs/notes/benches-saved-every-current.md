@@ -34,7 +34,7 @@ Fix, each counted on the decks of `signoff sim` rerun by hand with their own .sp
   figures; the edges after done cost some 16 time points each with nothing to act on.
 - tc's temperature runs with the held clock's first edge a second away and a step bound of 2 us:
   21 s a temperature instead of 60, VREF within 0.4 uV.
-- startup, line and startup_false with a step bound of 2 us. In the first CI run with it (commit
+- line and startup_false with a step bound of 2 us; startup too at first. In the first CI run with it (commit
   62ecb6c, 2026-12-23) the forced run of ss_cold sample 6 of startup (10 us ramp), the bench's
   reference, ended dead, VREF at 2 uV, so the sample printed started = 0; its natural run started
   (0.597647 V). The forced sink had ended on a comparison of time inside a 2 us step; vg rose
@@ -42,7 +42,11 @@ Fix, each counted on the decks of `signoff sim` rerun by hand with their own .sp
   -0.91 V (read from the run's final point; not analysed further). The same deck with a 0.2 us
   bound started. The sink now ends on a 1 us ramp of a PWL source, whose corners are time points:
   that deck then started (t_start_us 92.5), and `signoff sim ... startup --corner ss_cold` started
-  every sample. startup_false's sink ends the same way.
+  every sample. startup_false's sink ends the same way. In the next CI run (commit e6f4d75,
+  167 CPU-minutes, wall 1335 s) the forced run of tt sample 8 (10 us ramp) ended dead again, VREF
+  at 5 uV, its natural run at 0.600878 V, so startup keeps the bound of 0.2 us (all 20 samples at
+  tt started with it, `signoff sim`); startup_false keeps 2 us, which started at every corner in
+  both CI runs.
 - clock_low and clock_stop with a step bound of 1 us: 33 s and 35 s at tt against 60 s and 52 s,
   the same figures.
 
@@ -57,3 +61,8 @@ time against 318).
 Because the unit groups draw fewer random numbers, every sample of every bench now draws other
 mismatch than before this change: the figures over samples are of new draws, not a rerun of the
 old ones.
+
+One figure moved beyond the tolerances: tc's calibrating instance at ss_cold now reaches code 33,
+the code that `cal` reaches there, where the CI runs before these changes read code 32 in tc;
+its box TC at ss_cold is 116.4 ppm/C against 127.0 (CI run of 62ecb6c against that of c747da9).
+Why the earlier tc run ended one code lower was not analysed.

@@ -51,3 +51,7 @@ built.
 The CI run of 9822e00 (the same benches, with a supply detector since taken out), which had seven
 record runs of `cal` beside it for its first hour, printed 5067 s of wall time and 30,135 s of
 CPU (502 CPU-minutes).
+
+Later (2026-12-23): a profile found the benches saving every device current, and four more
+causes; with them fixed the CI run of 62ecb6c printed 181 CPU-minutes (note "The benches saved
+every device current"). The row stays on the pending list with that figure.
