@@ -44,12 +44,18 @@ power-up: build
 	signoff sim signoff/drovane.toml cal --corner tt --samples 0 | tee build/power-up.txt
 	@grep -E '^cal tt:' build/power-up.txt >/dev/null || { echo "power-up printed no figures"; exit 1; }
 
+# Simulations at once in `make check`: at most four. On the 8-core machine of the CI runs a cal run
+# took 32 s of CPU alone, 36 s with two at once, 54 s with four and 74 s with eight (nominal deck
+# at tt, 2026-12-23; note "CI took 478 CPU-minutes against its aim of 150"), so eight at once
+# spend 1.4 times the CPU of four for 1.5 times the pace; a 2-core machine runs two.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
+
 check: build
 	python3 -m unittest discover -s tests -v
 	@set -o pipefail; rc=0; \
 	for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
-	  signoff run $$c | tee build/signoff-$$(basename $$c .toml).txt || rc=1; \
+	  signoff run -j $(SIGNOFF_JOBS) $$c | tee build/signoff-$$(basename $$c .toml).txt || rc=1; \
 	  last=$$(tail -n 1 build/signoff-$$(basename $$c .toml).txt); \
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) rc=1 ;; esac; \
 	done; \

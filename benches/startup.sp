@@ -18,6 +18,7 @@ Drovane startup: the self-biased core and bias start and VREF settles, supply ra
 * values for the control section
 .csparam tend = {tramp + 300u}
 .csparam t16c = {tramp * min(1, 1.6 / vdd)}
+.csparam tmx = {tramp > 100u ? 1u : 0.2u}
 Xfix src vdd vref 0 fixture tr={tramp}
 Xdut vdd 0 vref vg vg a b t5 t4 t3 t2 t1 t0 cls cph crst cmp_clk cmp_en q rdy fast pgood adone drovane_analog
 .include midscale.spice
@@ -28,15 +29,16 @@ Vfg fgate 0 pwl(0 1 {tramp + 20u} 1 {tramp + 21u} 0)
 Bforce vg 0 I = {force} * 2u * v(fgate) * max(0, min(1, v(vdd) - 0.5))
 .save v(vref) v(b) v(xdut.xcore.c) v(vdd) v(vg) v(rdy)
 .control
-* The step stays bounded at the print step, 0.2 us: with a bound of 2 us the forced reference
-* run ended dead in one sample at ss_cold and one at tt (note "The benches saved every device
-* current").
-tran 0.2u $&tend uic
+* The step is bounded at 0.2 us on the 10 us ramp: with a bound of 2 us the forced reference run
+* ended dead in one sample at ss_cold and one at tt (note "The benches saved every device
+* current"). On the 1 ms ramp it is bounded at 1 us, where the 30 samples gave the figures of a
+* 0.2 us bound (the same note).
+tran 0.2u $&tend 0 $&tmx uic
 let t1 = tend - 10u
 meas tran vf_forced avg v(vref) from = t1 to = tend
 alterparam force = 0
 reset
-tran 0.2u $&tend uic
+tran 0.2u $&tend 0 $&tmx uic
 let t1 = tend - 10u
 meas tran vf avg v(vref) from = t1 to = tend
 let dbc = v(b) - v(xdut.xcore.c)
