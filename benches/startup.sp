@@ -32,7 +32,7 @@ Bforce vg 0 I = {force} * 2u * v(fgate) * max(0, min(1, v(vdd) - 0.5))
 * The step is bounded at 0.2 us on the 10 us ramp: with a bound of 2 us the forced reference run
 * ended dead in one sample at ss_cold and one at tt (note "The benches saved every device
 * current"). On the 1 ms ramp it is bounded at 1 us, where the 30 samples gave the figures of a
-* 0.2 us bound (the same note).
+* 0.2 us bound (note "CI took 478 CPU-minutes against its aim of 150").
 tran 0.2u $&tend 0 $&tmx uic
 let t1 = tend - 10u
 meas tran vf_forced avg v(vref) from = t1 to = tend

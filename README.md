@@ -68,17 +68,14 @@ under 1 mV at every corner, so VREF lies within 0.33 % of its calibrated value t
 
 ## Results
 
-Run: `bash .ci/run` on a clean clone of commit 62ecb6c with an empty HOME (2026-12-23, the *CI
-run*): 26 of the 27 rows of signoff/drovane.toml passed and the planted faults were caught (4 of
-4); the startup row failed in ss_cold sample 6 (10 us ramp), whose forced reference run ended
-dead with a 2 us step bound while its natural start reached 0.597647 V; SIGNOFF FAIL for
-drovane, SIGNOFF PASS for vref_pair and ota_inpair, SIGNOFF OPEN for vref_res; 1453 s of wall
-time and 181 CPU-minutes. A CI run of e6f4d75 (the forced sink ended on a PWL ramp) failed the
-same way in tt sample 8 (167 CPU-minutes, 1335 s); the startup bench is back at its 0.2 us bound
-in the last commit, which passed `signoff sim ... startup` at tt and ss_cold but was not run
-through CI. The figures below are the CI run's, whose `cal`, `tc`, `brownout`, clock, loop,
-supply-rejection, noise, line and model benches are those of the last commit. Earlier CI runs
-(ee8b0c8, c747da9) passed with SIGNOFF PASS for drovane in 478 and 487 CPU-minutes. The three
+Run: `bash .ci/run` on a clean clone of commit e5d6306 with an empty HOME (2026-12-23, the *CI
+run*): every row of signoff/drovane.toml passed (27 of 27) and the planted faults were caught (4
+of 4, and the LVS fault of ota_inpair); SIGNOFF PASS for drovane, vref_pair and ota_inpair,
+SIGNOFF OPEN for vref_res; 1906 s of wall time and 123 CPU-minutes. The CI run of c55bcdd (the
+same circuit and benches, but for startup's step bound on the 1 ms ramp and eight simulations at
+once) also passed, in 1825 s and 190 CPU-minutes (for its first eleven minutes a `signoff sim` of
+`cal` at tt ran beside it), with the same figures of `cal`. Earlier CI
+runs (ee8b0c8, c747da9) passed with SIGNOFF PASS for drovane in 478 and 487 CPU-minutes. The three
 drawn blocks are extracted in every bench; the other cells are schematics with junction areas
 and marked wire loads. Nominal runs per corner; "30 samples" are signoff's fixed-seed mismatch
 runs. Figures from each run's log.
@@ -115,9 +112,9 @@ Every `cal` run (93) printed core_ok = 1 and all its figures after done; the sea
 output-side Miller plate switch on the wrong phase fails the loop's phase margin (-67.1 to -60.3
 deg), the start-up's sense device with its drain on C moves VREF 23.5 to 25.4 mV away from the
 model, the search that ends one bit early fails the logic bench (96,885 failed checks), and the
-input quad's lower row wired like its upper row fails LVS, figures of the CI run of ee8b0c8 (the CI run above caught all four; its fault figures were not read). The clock
-detector's ramp capacitor drawn a tenth of its width fails the peak row with the clock held low
-(251 to 312 %, in the CI run of 9822e00, whose circuit differs only in the supply detector). `tc`
+input quad's lower row wired like its upper row fails LVS, and the clock detector's ramp
+capacitor drawn a tenth of its width fails the peak row with the clock held low (252 to 311 %),
+figures of the CI run. `tc`
 powers up the analog copy at each temperature with the calibrated code held; `line` reads VREF
 after rests long enough for it to settle after the supply's ramp (waveforms read at tt).
 
@@ -202,11 +199,16 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on
 (`signoff/pending`), which CI prints.
 
 CI (`.ci/run`) installs what it uses and runs `make check`, and prints its wall time and its CPU
-time (user plus system of every process it ran). In the CI run above, on this 8-core machine:
-1453 s of wall time and 10,910 s of CPU (181 CPU-minutes; 167 in the run of e6f4d75), from 478
-and 487 before the fixes of the note "The benches saved every device current", against an aim of
-150 CPU-minutes so that the check fits 120 minutes on a 2-core machine: unmet, and on the pending
-list. `cal`'s 93 runs of the whole macro with its logic take some 126 of them.
+time (user plus system of every process it ran). `make check` runs at most four simulations at
+once (`SIGNOFF_JOBS`, the machine's cores if fewer). In the CI run above, on this 8-core machine:
+1906 s of wall time and 7,432 s of CPU (123 CPU-minutes), against an aim of 150 CPU-minutes so
+that the check fits 120 minutes on a 2-core machine: met. With eight at once the CI run of
+c55bcdd printed 190 CPU-minutes (1825 s, with a `signoff sim` of `cal` beside it for eleven
+minutes; the runs of 62ecb6c and e6f4d75, without it, 181 and 167) for the same work less
+startup's change, since on this
+machine one `cal` run took 32 s of CPU alone, 36 s with two at once, 54 s with four and 74 s
+with eight (note "CI took 478 CPU-minutes against its aim of 150"). A run on a 2-core machine was
+not made.
 
 ## Documents
 

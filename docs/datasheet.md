@@ -307,7 +307,7 @@ Every figure above names one of these runs.
 
 | run | what was run | date |
 |---|---|---|
-| CI | `bash .ci/run` on a clean clone of commit 62ecb6c, which runs `signoff run` on every configuration in `signoff/`: 26 of 27 rows of drovane passed, the startup row failed in one ss_cold sample whose forced reference ended dead with a 2 us step bound (put back to 0.2 us since, not rerun through CI); faults 4 of 4 caught. Its other benches are those of the last commit | 2026-12-23 |
+| CI | `bash .ci/run` on a clean clone of commit e5d6306, which runs `signoff run` on every configuration in `signoff/`: every row of drovane passed (27 of 27), faults 4 of 4 caught; 1906 s of wall time and 123 CPU-minutes, four simulations at once on an 8-core machine | 2026-12-23 |
 | records | `make records` on the design of commit 2aed585: the model bench at the three corners, nominal and over 100 samples each, and `model/records.py report` | 2026-12-22 |
 | plots | `make plots` on the design of commit 2aed585: the benches tc, cal, noise and loop through `signoff sim`, and the plots of this datasheet | 2026-12-22 |
 | psrr plot | the psrr bench at the three corners through `signoff sim` on commit ee8b0c8, whose supply rejection is that of the CI run, and `scripts/plot_psrr.py` | 2026-12-23 |
@@ -324,7 +324,6 @@ These rows are listed on the pending list, which CI prints.
 | resistor network matching, the architecture's allotment | 0.1 % | 0.129 % | out of reach within the area budget after three attempts (note "Core resistor mismatch misses its 0.1 % allotment") |
 | settle over mismatch | 250 us in every sample | 259.4 us in ss_cold sample 7 (1 of 30 ss_cold samples over; every nominal run and every tt and ff_hot sample met) | in the earlier draws the start-up re-armed once during the power-up in such samples (section 5; note "The start-up re-armed during power-up in three ss_cold samples"); this sample's waveform was not read; the row is judged at the nominal runs, which meet it |
 | 3 ms supply ramp at ss_cold (the issue's record, beyond the specification's 1 ms) | 1 mV of residual | 10.76 mV, code 48 | supply-good reports good while its comparator lacks headroom (section 7.4) |
-| CPU time of the check | 150 CPU-minutes | 181 CPU-minutes in the CI run (478 before the fixes of the note "The benches saved every device current") | 93 runs of the whole macro with its logic take some 126 (note "CI took 478 CPU-minutes against its aim of 150") |
 
 The logic takes 166 standard cells after routing (131 after synthesis) against the
 architecture's 150; this has no row of its own.

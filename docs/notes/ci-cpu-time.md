@@ -55,3 +55,30 @@ CPU (502 CPU-minutes).
 Later (2026-12-23): a profile found the benches saving every device current, and four more
 causes; with them fixed the CI run of 62ecb6c printed 181 CPU-minutes (note "The benches saved
 every device current"). The row stays on the pending list with that figure.
+
+Later still (2026-12-23, third session): met. The CI run of c55bcdd printed 190 CPU-minutes and
+1825 s (eight simulations at once; for its first eleven minutes a `signoff sim` of `cal` at tt
+with its 30 samples ran beside it). Two more causes, measured on this machine:
+
+- Eight at once cost each run more than twice its CPU time alone. The nominal `cal` deck at tt
+  (ngspice -b with signoff's init, one thread, the same deck copied n times and run at once) took
+  32 s of user time alone, 35 and 38 s with two at once, 51 to 57 s with four and 63 to 81 s with
+  eight: eight at once spend 1.4 times the CPU of four for 1.5 times their pace. `make check`
+  now passes `-j $(SIGNOFF_JOBS)` to `signoff run`, four or the machine's cores if fewer; a 2-core
+  machine runs two, at about 1.1 times the CPU of one alone.
+- startup's 1 ms ramp ran 1.3 ms under the 0.2 us bound that the 10 us ramp needs (some 6,500
+  time points a run, two runs a sample; 74 % of startup's run time in the CI run of c55bcdd).
+  It is now bounded at 1 us on that ramp: the 30 samples at the three corners gave the same
+  forced and natural VREF within 2 uV and t_start_us within 0.5 us of the CI run's. A 2 us bound
+  moved one ff_hot sample's t_start_us from -139.7 to -105.6 us, and was not taken.
+
+The CI run of e5d6306 with both: 1906 s of wall time and 7,432 s of CPU (123 CPU-minutes), every
+figure of `cal` as in the run of c55bcdd. The row left the pending list.
+
+Tried and not taken in this session: `.options bypass=1` (the nominal cal deck at tt: 30 s
+against 32 s, but the offset before calibration moved from -0.63 to +0.38 mV and the residual
+from 0.578 to 0.632 mV); the logic's inverter and d_cosim delays at 1 ps, so that their
+breakpoints merge (5,842 and 6,103 time points against 5,820: no gain); tc with the calibrating
+instance and the analog copy in two phases of one deck (`.if` on a parameter, then alterparam
+and reset): with `.if` in the deck ngspice evaluates the kit's parameters in file order and
+stops on "Undefined parameter [rrdl]", so tc still carries both instances in every run.
