@@ -191,10 +191,10 @@ or a figure moves with the corner, *low* otherwise.
      - high
      - The output bridge drives only the gates of one kit inverter per output (0.42/8 and 1/8 um, from the macro's vdd and vss); each analog input passes one kit inverter to a bridge of fixed thresholds. No source follows v(vdd) (note "The logic's supply-scaled drivers admitted a solution at 8.8 V").
      - ``signoff sim signoff/drovane.toml cal --corner tt --samples 2 --seed 7`` (sample 70001 of R12; ``--samples 1`` is refused by signoff, which takes 0 or 2 or more); ``cal`` over its 30 samples at every corner, each printing its figures.
-     - Sample 70001 runs whole: code 33, residual 0.079 mV, settle 197.2 us; sample 70002 code 32, 0.411 mV (design run of 088fdfd, the circuit of the CI run). Every one of the 93 ``cal`` runs printed all its figures, core_ok = 1 (CI run).
+     - Sample 70001 runs whole: code 30, residual 0.214 mV, settle 197.6 us; sample 70002 code 33, 0.121 mV (design run of 786b0bb, 2026-12-23). Every one of the 93 ``cal`` runs printed all its figures, core_ok = 1 (CI run).
    * - P1
      - A timer from rdy would cut a calibration on a slow ramp short, since the logic waits for supply-good with its clock running (done 224 us after rdy on a 1 ms ramp at tt).
      - high
      - The detector is reset by every clock level, so a running clock never trips it, however long the wait; its trip lies at 53 to 96 us against a half period of 1.25 us at 400 kHz.
      - ``make cal-400k`` (400 kHz at ss_cold), ``make cal-1ms`` and ``make -j3 cal-3ms`` at every corner, recorded.
-     - Partly met. On the circuit of the CI run: 1 ms at tt code 33, 0.218 mV; 400 kHz at ss_cold code 33, 0.183 mV; 3 ms at ss_cold code 48, 10.76 mV, failed: supply-good read good while its comparator lacked headroom, with the pin near 1.3 V (design runs of 088fdfd; the other corners not run on it; note "On a 3 ms ramp at ss_cold the search ran at 1.3 V", on the pending list). A fail-safe supply-good (9822e00) calibrated every corner on both ramps within 0.58 mV, but its CI run ended ff_hot sample 9 of ``cal`` at 1.056 mV, over the 1 mV row, so it is not in the design.
+     - Met. On the circuit of 786b0bb, whose supply detector fails safe (its comparator's output on the A side, the divider switched at its top): 1 ms ramps at tt, ss_cold, ff_hot codes 32, 33, 33 with 0.576, 0.185, 0.001 mV; 3 ms ramps codes 33, 33, 33 with 0.218, 0.185, 0.001 mV; 400 kHz at ss_cold code 33, 0.184 mV (design runs of 786b0bb, 2026-12-23). The detector of the CI run of ee8b0c8 read good while its comparator lacked headroom: 3 ms at ss_cold then ended on code 48 with 10.76 mV (note "On a 3 ms ramp at ss_cold the search ran at 1.3 V"). On 786b0bb every ff_hot sample of ``cal`` kept its code and its residual within 1 uV of the CI run of e5d6306, whose detector was the older one.

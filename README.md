@@ -128,7 +128,7 @@ so every sample draws other mismatch than in the earlier CI runs.
 
 The sample `signoff sim signoff/drovane.toml cal --corner tt --samples 2 --seed 7` of the
 earlier review (sample 70001) runs whole on this circuit: code 30, residual 0.214 mV, settle
-197.5 us (sample 70002: code 33, 0.121 mV; run on af98d66, whose cal bench is that of the CI run,
+197.6 us (sample 70002: code 33, 0.121 mV; run on 786b0bb, the circuit of the CI run,
 2026-12-23). signoff takes 0 or 2 or more samples, so `--samples 1` is refused.
 
 The search reaches the best code of a sweep of every code in the same sample, or its neighbour,
@@ -154,13 +154,11 @@ array's area (note "Core resistor mismatch misses its 0.1 % allotment").
 ![vref_pair](docs/plots/vref_pair_layout.png) ![vref_res](docs/plots/vref_res_layout.png) ![ota_inpair](docs/plots/ota_inpair_layout.png)
 
 Records too long for CI (datasheet, section 7.4), the commands of `make cal-1ms`, `make -j3
-cal-3ms` and `make cal-400k` on the circuit of the CI run (2026-12-23): a 1 ms ramp at tt ends on
-code 33 with 0.218 mV and a 400 kHz clock at ss_cold on code 33 with 0.183 mV, but on a 3 ms ramp
-at ss_cold the search runs with the pin near 1.3 V and ends on code 48 with 10.76 mV: supply-good
-says good while its own comparator lacks headroom (note "On a 3 ms ramp at ss_cold the search ran
-at 1.3 V"; on the pending list). The other corners of those targets were not run on this circuit.
-A fail-safe supply-good (commit 9822e00) calibrated every corner on both ramps, within 0.58 mV,
-but moved one ff_hot sample of `cal` to 1.056 mV in its CI run, so it is not in the design.
+cal-3ms` and `make cal-400k` on the circuit of commit 786b0bb (2026-12-23): every corner
+calibrates on a 1 ms and a 3 ms supply ramp (residual at most 0.576 mV, tt on 1 ms), and a
+400 kHz clock at ss_cold ends on code 33 with 0.184 mV. The supply detector fails safe: while its
+comparator lacks headroom or the core is not up it reports a bad supply (note "On a 3 ms ramp at
+ss_cold the search ran at 1.3 V"). Slower ramps were not run.
 
 The model's records (`make records`, 2026-12-22, on the design of 2aed585, not repeated since)
 are in the datasheet, section 7. Over 10,000

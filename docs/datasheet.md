@@ -136,9 +136,9 @@ The sequence below follows, at 500 kHz.
 From the release of reset to done takes 84 clocks (about 168 us). With cal_en low the macro
 passes WAIT and goes to DONE at mid-scale after 34 clocks. The supply detector compares vdd x
 11/16 with V(A), the core pair's VSG: once the core runs it reports a good supply from about
-1.45 V at tt, 1.51 V at ss_cold and 1.34 V at ff_hot. Below about 1.36 V at ss_cold its own
-comparator lacks headroom and reports good whatever the inputs, so on a supply ramp slower than
-the specification's 1 ms the search can run before the loop regulates (section 7.4). A supply dip
+1.45 V at tt, 1.51 V at ss_cold and 1.34 V at ff_hot. It fails safe: while its own comparator
+lacks headroom, or the core is not up, it reports a bad supply, so that a slow supply ramp holds
+the search until the loop can regulate (3 ms ramps calibrate at every corner, section 7.4). A supply dip
 that re-arms the start-up resets the logic, and the macro calibrates again. In the earlier draws, 3 of the 30
 ss_cold samples re-armed the start-up once during the power-up itself, after the loop's first
 overshoot, and the logic started again; in the CI run one ss_cold sample settled in 259.4 us
@@ -268,22 +268,28 @@ current.
 ### 7.4 Slow supply ramp and slow clock
 
 `make cal-1ms`, `make -j3 cal-3ms` and `make cal-400k` power up and calibrate on a 1 ms and a
-3 ms supply ramp at each corner and with a 400 kHz clock at ss_cold, nominal. On the circuit of
-the CI run their commands were run for three cases (2026-12-23):
+3 ms supply ramp at each corner and with a 400 kHz clock at ss_cold, nominal. Their commands were
+run on the circuit of commit 786b0bb (`make -j5 cal-3ms cal-400k cal-1ms`, 2026-12-23). Times
+count from the source reaching 1.6 V (ss_cold's supply is 1.6 V, so there the ramp's end):
 
-| run | code | residual | |
-|---|---|---|---|
-| 1 ms ramp, tt | 33 | 0.218 mV | calibrates |
-| 400 kHz clock, ss_cold | 33 | 0.183 mV | calibrates |
-| 3 ms ramp, ss_cold | 48 | 10.76 mV | fails: the search ran with the pin near 1.3 V |
+| run | code | residual | done | settle |
+|---|---|---|---|---|
+| 1 ms ramp, tt | 32 | 0.576 mV | 26.1 us | 47.3 us |
+| 1 ms ramp, ss_cold | 33 | 0.185 mV | 59.0 us | 83.9 us |
+| 1 ms ramp, ff_hot | 33 | 0.001 mV | -19.1 us | -1.4 us |
+| 3 ms ramp, tt | 33 | 0.218 mV | -137.6 us | -116.6 us |
+| 3 ms ramp, ss_cold | 33 | 0.185 mV | -35.0 us | -10.2 us |
+| 3 ms ramp, ff_hot | 33 | 0.001 mV | -275.2 us | -257.7 us |
+| 400 kHz clock, ss_cold | 33 | 0.184 mV | 226.3 us | 251.0 us |
 
-The other corners were not run on this circuit. The slowest ramp that calibrates at every corner
-is therefore not known beyond the specification's 1 ms; at ss_cold it lies below 3 ms (note "On
-a 3 ms ramp at ss_cold the search ran at 1.3 V", and the pending list). A supply detector that
-reports good only when its comparator has headroom (commit 9822e00, not in the design) calibrated
-all six ramps at the three corners within 0.58 mV and the 400 kHz clock within 0.18 mV, but in
-its CI run one ff_hot sample of `cal` ended at 1.056 mV against the 1 mV row, where the search's
-decision at ff_hot has little margin; it waits for that margin.
+Every ramp calibrates within 1 mV at every corner, so the slowest ramp known to calibrate is 3 ms;
+slower ramps were not run. The supply detector holds the search until its comparator, whose
+mirror's diode sits on the divider's side, pulls its output up on the A side: a starved mirror or
+a core not yet up reads as a bad supply (note "On a 3 ms ramp at ss_cold the search ran at
+1.3 V"). On a slow ramp VREF is thus released only once the supply has passed the detector's
+trip, so done can come before the source reaches 1.6 V, and the times above are negative there.
+The 400 kHz clock stretches the 84 clocks of the calibration to 210 us, and settle to 251.0 us,
+over the 250 us that the specification sets at its 500 kHz clock.
 
 ## 8. Layout
 
@@ -311,7 +317,7 @@ Every figure above names one of these runs.
 | records | `make records` on the design of commit 2aed585: the model bench at the three corners, nominal and over 100 samples each, and `model/records.py report` | 2026-12-22 |
 | plots | `make plots` on the design of commit 2aed585: the benches tc, cal, noise and loop through `signoff sim`, and the plots of this datasheet | 2026-12-22 |
 | psrr plot | the psrr bench at the three corners through `signoff sim` on commit ee8b0c8, whose supply rejection is that of the CI run, and `scripts/plot_psrr.py` | 2026-12-23 |
-| cal-1ms, cal-3ms, cal-400k | the commands of `make cal-1ms` (tt), `make cal-3ms-ss_cold` and `make cal-400k` through `signoff sim` on commit 088fdfd, the circuit of the CI run | 2026-12-23 |
+| cal-1ms, cal-3ms, cal-400k | the commands of `make cal-1ms`, `make -j3 cal-3ms` and `make cal-400k` through `signoff sim` on the circuit of commit 786b0bb (run as `make -j5 cal-3ms cal-400k cal-1ms`) | 2026-12-23 |
 
 ## 10. Rows not met
 
@@ -323,7 +329,6 @@ These rows are listed on the pending list, which CI prints.
 | output noise at 1 kHz, stretch | 1 uV/rtHz | 1.35 uV/rtHz at tt (1.38 at ff_hot) | OTA input pair and mirror devices (section 7.3) |
 | resistor network matching, the architecture's allotment | 0.1 % | 0.129 % | out of reach within the area budget after three attempts (note "Core resistor mismatch misses its 0.1 % allotment") |
 | settle over mismatch | 250 us in every sample | 259.4 us in ss_cold sample 7 (1 of 30 ss_cold samples over; every nominal run and every tt and ff_hot sample met) | in the earlier draws the start-up re-armed once during the power-up in such samples (section 5; note "The start-up re-armed during power-up in three ss_cold samples"); this sample's waveform was not read; the row is judged at the nominal runs, which meet it |
-| 3 ms supply ramp at ss_cold (the issue's record, beyond the specification's 1 ms) | 1 mV of residual | 10.76 mV, code 48 | supply-good reports good while its comparator lacks headroom (section 7.4) |
 
 The logic takes 166 standard cells after routing (131 after synthesis) against the
 architecture's 150; this has no row of its own.

@@ -38,3 +38,26 @@ Not fixed: the cell is back in its signed-off form (commit c747da9), and the 3 m
 is on the pending list. Taking the fail-safe cell needs the ff_hot search's decision margin
 understood first; the slowest ramp that calibrates at every corner is not known beyond the
 specification's 1 ms.
+
+Taken (2026-12-23, later): the fail-safe cell of 9822e00 is back in the design (commit 786b0bb).
+Since then the trim DAC's unit groups became one instance each, which drew new mismatch for every
+sample. On that circuit `signoff sim ... cal --corner ff_hot` gave every one of the 30 samples
+the code of the CI run of e5d6306 (the signed-off cell) and a residual within 1 uV of it (worst
+0.9447 mV, sample 13, against 0.9442), so the cell does not move the search there; it was not
+found out why it moved sample 9 of the earlier draws. At tt every sample kept its residual within
+1 uV and its code but one (sample 18: code 36 and 0.249 mV against 35 and 0.484 mV), while VREF
+moved by up to 1.9 mV a sample with the same code (sigma/mean 0.470 % against 0.453 %): the cell
+changes the draws of other devices' mismatch, which was not traced. ss_cold: worst residual
+0.681 mV; sample 7 settles in 257.5 us, as before (settle_samples on the pending list).
+
+The records of `make cal-1ms`, `make -j3 cal-3ms` and `make cal-400k` on 786b0bb (datasheet,
+section 7.4): every corner calibrates on both ramps (residual at most 0.576 mV) and the 400 kHz
+clock at ss_cold with 0.184 mV. brownout, clock_low and clock_stop met their rows at the three
+corners with figures as in the CI run of e5d6306, and the seed-7 sample of the review's R12 ran
+whole (code 30, 0.214 mV).
+
+One more thing read on these runs: on the 1 ms and 3 ms ramps the search at ff_hot ends on code 33
+with 1 uV of residual, where on the 10 us ramp the nominal run ends on code 32 with 0.94 mV. The
+block bench `decision` no longer measures the decision point on this circuit (it printed a drift
+of 1.9 to 4.6 mV over its cycles and a step of 0.29 mV at ss_cold), so the ff_hot margin is not
+understood yet.
