@@ -12,10 +12,14 @@ Runs named in the table:
 
 - *CI run of 2aed585*: ``bash .ci/run`` on a clean clone, commit 2aed585, 2026-12-22, which runs
   ``signoff run`` on every configuration in ``signoff/``: the signed-off design before R9 to R12.
-- *CI run*: the same on commit ee8b0c8, 2026-12-23, the design with R9 to R12 and P1 mended,
-  whose circuit, benches and configuration are those of the final commit c747da9: every row
-  passed; SIGNOFF FAIL for drovane only because the planted detector slip's patch no longer
-  applied (remade in 088fdfd). Its figures are the figures in the README.
+- *CI run of ee8b0c8*: the same on commit ee8b0c8, 2026-12-23, the design with R9 to R12 and P1
+  mended: every row passed; SIGNOFF FAIL for drovane only because the planted detector slip's
+  patch no longer applied (remade in 088fdfd).
+- *CI run of e5d6306*: the same on commit e5d6306, 2026-12-23, with the supply detector of
+  ee8b0c8: SIGNOFF PASS for drovane; 1906 s and 123 CPU-minutes on another 8-core machine.
+- *CI run*: the same on commit 4ff76a6, 2026-12-23, the final design of this review (the supply
+  detector of 786b0bb): SIGNOFF PASS for drovane, every row passed and the four faults caught;
+  950 s and 60 CPU-minutes. Its figures are the figures in the README.
 - *CI run of 9822e00*: the same on commit 9822e00, 2026-12-23, with a supply detector that was
   then taken out again: SIGNOFF FAIL on one ff_hot sample of the residual row (1.056 mV).
 - *Design runs*: ``signoff sim signoff/drovane.toml BENCH --corner CORNER`` of the commit named,
@@ -173,19 +177,19 @@ or a figure moves with the corner, *low* otherwise.
      - high
      - The replica referred to vdd, which nL follows; two of the dead-core pull-up's eight gates moved from A to B, so that the supply's coupling reaches both OTA inputs nearly equally; the nulling resistor re-sized (86 um, zero near 50 kHz).
      - ``psrr`` at every corner with the project's rows ``psrr_1k`` (at least 40 dB at 1 kHz) and ``psrr_band`` (at least 20 dB from 1 Hz to 10 MHz); ``startup`` and ``cal``'s settle at every corner and sample.
-     - psrr_1k 65.7, 59.3 and 75.2 dB and psrr_band (least over the band) 33.5 dB at 35 kHz, 29.8 dB at 28 kHz and 34.1 dB at 224 kHz at tt, ss_cold and ff_hot; start-up 1 in every sample; settle 199.4, 207.8 and 192.6 us at the nominal runs (CI run). Over the ss_cold samples settle reaches 263.8 us (3 of 30 over 250 us, on the pending list as settle_samples).
+     - psrr_1k 66.0, 59.4 and 75.4 dB and psrr_band (least over the band) 33.8 dB at 35 kHz, 30.0 dB at 28 kHz and 34.0 dB at 224 kHz at tt, ss_cold and ff_hot; start-up 1 in every sample; settle 199.4, 207.9 and 192.9 us at the nominal runs (CI run). Over the ss_cold samples settle reaches 257.5 us (sample 7, 1 of 30 over 250 us, on the pending list as settle_samples; 3 of 30 over in the CI run of ee8b0c8, at most 263.8 us).
    * - R10
      - Half of the 2.42 uA went to an OTA output stage twice its documented size (XMN2 52/4 um, 1.18 uA), and the start-up took 128 nA against the 48 nA of its comment.
      - medium
      - XMN2 22/4 um (0.49 uA at tt); XM2 20/4 um, nearer the load diode's current density with the gate area of the 40/2 um device kept, which takes the OTA's systematic offset at the reset code under 1 mV (note "VREF at the reset code missed its calibrated value by 2.4 % at ff_hot"); the start-up's current units 0.5/160 um, halving its current with the same ratios (MD2's drain stays at vdd, since every other node it could feed carries a current that sets VREF); comments as measured.
      - ``cal``'s idd_ua with the project's row ``iq_budget`` (at most 1.8 uA at tt); ``loop`` at every corner.
-     - idd_ua 1.671 uA at tt (1.457 and 2.088 uA at ss_cold and ff_hot), iq_budget met; pm_deg 58.0, 63.1 and 53.5 deg (CI run).
+     - idd_ua 1.671 uA at tt (1.457 and 2.088 uA at ss_cold and ff_hot), iq_budget met; pm_deg 58.5, 63.4 and 53.8 deg (CI run).
    * - R11
      - VREF was never released without clock edges, even with cal_en low: the reset's release and WAIT need the clock.
      - high
      - A missing-clock detector (``clock_detector``: two ramps of a copy of the core current, reset by the clock's two levels, on from rdy to done) whose trip sets a latch in the logic asynchronously: done, code 32, loop closed, until rdy falls. The clk pin reaches the logic and the detector's two reset switches only.
      - ``clock_low`` (clock held low from power-up, cal_en low and high) and ``clock_stop`` (clock stopped high within the search) at every corner, with the project's rows on VREF within 2 % of its calibrated nominal and its peak at most 110 %; the logic bench's and reset test's clock-lost cases; the planted slip on the detector's ramp capacitor.
-     - clock_low: VREF within 0.000, 0.33 and 0.001 % of its calibrated nominal at tt, ss_cold and ff_hot with cal_en 0 and 1 alike, peak 100.0 %, the detector tripping 72.3, 90.2 and 54.8 us after rdy; clock_stop: 0.000, 0.33 and 0.001 %, peak 100.0 %; logic bench 0 failed checks of 2,109,834, reset test 0 unknown outputs over 751 samples (CI run); the planted slip fails clock_low_peak, 251 to 312 % (CI run of 9822e00).
+     - clock_low: VREF within 0.000, 0.33 and 0.001 % of its calibrated nominal at tt, ss_cold and ff_hot with cal_en 0 and 1 alike, peak at most 100.1 %, the detector tripping 72.8, 90.7 and 55.2 us after rdy; clock_stop: 0.000, 0.33 and 0.001 %, peak at most 100.1 %; logic bench 0 failed checks of 2,109,834, reset test 0 unknown outputs over 751 samples; the planted slip fails clock_low_peak, 252 to 312 % (CI run).
    * - R12
      - The logic's outputs were B-sources V = v(vdd) x (bridge output); at tt sample 70001 the solver found a solution at vdd = 8.8 V as done rose, and the run printed no figures.
      - high

@@ -68,13 +68,13 @@ under 1 mV at every corner, so VREF lies within 0.33 % of its calibrated value t
 
 ## Results
 
-Run: `bash .ci/run` on a clean clone of commit e5d6306 with an empty HOME (2026-12-23, the *CI
+Run: `bash .ci/run` on a clean clone of commit 4ff76a6 with an empty HOME (2026-12-23, the *CI
 run*): every row of signoff/drovane.toml passed (27 of 27) and the planted faults were caught (4
 of 4, and the LVS fault of ota_inpair); SIGNOFF PASS for drovane, vref_pair and ota_inpair,
-SIGNOFF OPEN for vref_res; 1906 s of wall time and 123 CPU-minutes. The CI run of c55bcdd (the
-same circuit and benches, but for startup's step bound on the 1 ms ramp and eight simulations at
-once) also passed, in 1825 s and 190 CPU-minutes (for its first eleven minutes a `signoff sim` of
-`cal` at tt ran beside it), with the same figures of `cal`. Earlier CI
+SIGNOFF OPEN for vref_res; 950 s of wall time and 60 CPU-minutes, on an 8-core machine with four
+simulations at once. The CI run of e5d6306 (the same benches, with the supply
+detector that 786b0bb replaced) passed in 1906 s and 123 CPU-minutes on another 8-core machine, and the CI run of c55bcdd with eight simulations at once in 1825 s and 190
+CPU-minutes (for its first eleven minutes a `signoff sim` of `cal` at tt ran beside it). Earlier CI
 runs (ee8b0c8, c747da9) passed with SIGNOFF PASS for drovane in 478 and 487 CPU-minutes. The three
 drawn blocks are extracted in every bench; the other cells are schematics with junction areas
 and marked wire loads. Nominal runs per corner; "30 samples" are signoff's fixed-seed mismatch
@@ -84,21 +84,21 @@ runs. Figures from each run's log.
 |---|---|---|---|---|
 | VREF after calibration, nominal (about 0.6 V) | 0.5963 V | 0.5980 V | 0.5931 V | - |
 | code reached by the search, nominal | 32 | 33 | 32 | - |
-| offset before calibration, nominal (printed) | -0.63 mV | +0.10 mV | -0.79 mV | - |
-| residual offset, nominal; worst of 30 samples (at most 1 mV, every sample) | 0.578 mV; 0.596 | 0.180 mV; 0.683 | 0.941 mV; 0.944 | yes |
-| VREF spread, 30 samples at tt (sigma/mean at most 0.833 %) | 0.453 % | - | - | yes |
-| settle from the source at 1.6 V, done and VREF within 1 % (at most 250 us, nominal); samples, printed | 199.4 us; 196.7 to 200.2 | 207.7 us; 206.2 to 259.4 | 192.5 us; 191.9 to 193.7 | yes at nominal; 1 sample at ss_cold over, pending |
+| offset before calibration, nominal (printed) | -0.63 mV | +0.08 mV | -0.78 mV | - |
+| residual offset, nominal; worst of 30 samples (at most 1 mV, every sample) | 0.577 mV; 0.596 | 0.182 mV; 0.681 | 0.941 mV; 0.945 | yes |
+| VREF spread, 30 samples at tt (sigma/mean at most 0.833 %) | 0.470 % | - | - | yes |
+| settle from the source at 1.6 V, done and VREF within 1 % (at most 250 us, nominal); samples, printed | 199.4 us; 196.9 to 200.1 | 207.9 us; 206.9 to 257.5 | 192.9 us; 192.3 to 193.7 | yes at nominal; 1 sample at ss_cold over, pending |
 | supply current after done, clock stopped (at most 4 uA at tt; the project's budget at most 1.8 uA at tt) | 1.671 uA | 1.457 uA | 2.088 uA | yes |
 | VREF's peak before done (project's row, at most 110 %, every sample) | 6.3 % | 3.8 % | 9.2 % | yes |
 | brown-out to 0.8 V: recalibrates, residual, peak from the dip (project's rows); VREF from done's fall to the second done (printed: the dip's decay at done's fall, then under 6.2 % at tt, waveform read) | 1, 0.577 mV, 99.99 %; 37.9 % | 1, 0.184 mV, 99.98 %; 21.6 % | 1, 0.941 mV, 100.00 %; 49.5 % | yes |
-| supply rejection at 1 kHz, closed loop, mid-scale (project's row, at least 40 dB) | 65.0 dB | 59.3 dB | 75.2 dB | yes |
-| least supply rejection, 1 Hz to 10 MHz (project's row, at least 20 dB), and its frequency | 33.6 dB, 35 kHz | 29.8 dB, 28 kHz | 34.1 dB, 224 kHz | yes |
-| clock held low from power-up, cal_en 0 and 1: VREF against its calibrated nominal (project's row, at most 2 %); peak (at most 110 %); detector trip after rdy (printed) | 0.000 %; 100.0 %; 72.6 us | 0.33 %; 100.0 %; 91.0 us | 0.001 %; 100.1 %; 55.1 us | yes |
-| clock stopped high in the search: VREF against its calibrated nominal (at most 2 %); peak (at most 110 %) | 0.000 %; 100.0 % | 0.33 %; 100.0 % | 0.001 %; 100.0 % | yes |
+| supply rejection at 1 kHz, closed loop, mid-scale (project's row, at least 40 dB) | 66.0 dB | 59.4 dB | 75.4 dB | yes |
+| least supply rejection, 1 Hz to 10 MHz (project's row, at least 20 dB), and its frequency | 33.8 dB, 35 kHz | 30.0 dB, 28 kHz | 34.0 dB, 224 kHz | yes |
+| clock held low from power-up, cal_en 0 and 1: VREF against its calibrated nominal (project's row, at most 2 %); peak (at most 110 %); detector trip after rdy (printed) | 0.000 %; 100.0 %; 72.8 us | 0.33 %; 100.0 %; 90.7 us | 0.001 %; 100.1 %; 55.2 us | yes |
+| clock stopped high in the search: VREF against its calibrated nominal (at most 2 %); peak (at most 110 %) | 0.000 %; 100.0 % | 0.33 %; 100.0 % | 0.001 %; 100.1 % | yes |
 | TC, box 0 to 70 C, code from 27 C held (at most 200; stretch 100 ppm/C) | 91.2 | 116.4 | 68.8 | yes; stretch no at ss_cold |
 | line sensitivity 1.6 to 1.98 V, mid-scale code (at most 3 %/V) | 0.004 %/V | 0.007 %/V | 0.028 %/V | yes |
-| loop phase margin (at least 45 deg) | 58.2 deg | 63.1 deg | 53.5 deg | yes |
-| loop gain margin, DC gain (positive: negative feedback) | 23.9 dB, 79.7 dB | 23.2 dB, 79.0 dB | 25.5 dB, 76.1 dB | - |
+| loop phase margin (at least 45 deg) | 58.5 deg | 63.4 deg | 53.8 deg | yes |
+| loop gain margin, DC gain (positive: negative feedback) | 23.8 dB, 79.7 dB | 22.9 dB, 79.0 dB | 25.4 dB, 76.1 dB | - |
 | start-up, 10 us and 1 ms ramps, 10 samples each (1 every sample) | 1 | 1 | 1 | yes |
 | start from the false state of the plan's second review (project's row) | 1 | 1 | 1 | yes |
 | output noise at 1 kHz (stretch: at most 1 uV/rtHz) | 1.35 | 1.37 | 1.38 | stretch no |
@@ -109,16 +109,16 @@ runs. Figures from each run's log.
 
 Every `cal` run (93) printed core_ok = 1 and all its figures after done; the search reached 9,
 9 and 7 distinct codes over the samples at tt, ss_cold and ff_hot. The planted faults: the
-output-side Miller plate switch on the wrong phase fails the loop's phase margin (-67.1 to -60.3
+output-side Miller plate switch on the wrong phase fails the loop's phase margin (-65.9 to -59.4
 deg), the start-up's sense device with its drain on C moves VREF 23.5 to 25.4 mV away from the
 model, the search that ends one bit early fails the logic bench (96,885 failed checks), and the
 input quad's lower row wired like its upper row fails LVS, and the clock detector's ramp
-capacitor drawn a tenth of its width fails the peak row with the clock held low (252 to 311 %),
+capacitor drawn a tenth of its width fails the peak row with the clock held low (252 to 312 %),
 figures of the CI run. `tc`
 powers up the analog copy at each temperature with the calibrated code held; `line` reads VREF
 after rests long enough for it to settle after the supply's ramp (waveforms read at tt).
 
-In one of the 30 ss_cold samples (7) VREF settled 259.4 us after the source passed 1.6 V. In
+In one of the 30 ss_cold samples (7) VREF settled 257.5 us after the source passed 1.6 V. In
 the earlier draws three such samples showed the start-up re-arming once during the power-up,
 after the loop's first overshoot on vg, and the logic starting again (note "The start-up re-armed
 during power-up in three ss_cold samples"); this sample's waveform was not read. The settle row
@@ -198,15 +198,15 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on
 
 CI (`.ci/run`) installs what it uses and runs `make check`, and prints its wall time and its CPU
 time (user plus system of every process it ran). `make check` runs at most four simulations at
-once (`SIGNOFF_JOBS`, the machine's cores if fewer). In the CI run above, on this 8-core machine:
-1906 s of wall time and 7,432 s of CPU (123 CPU-minutes), against an aim of 150 CPU-minutes so
-that the check fits 120 minutes on a 2-core machine: met. With eight at once the CI run of
-c55bcdd printed 190 CPU-minutes (1825 s, with a `signoff sim` of `cal` beside it for eleven
-minutes; the runs of 62ecb6c and e6f4d75, without it, 181 and 167) for the same work less
-startup's change, since on this
-machine one `cal` run took 32 s of CPU alone, 36 s with two at once, 54 s with four and 74 s
-with eight (note "CI took 478 CPU-minutes against its aim of 150"). A run on a 2-core machine was
-not made.
+once (`SIGNOFF_JOBS`, the machine's cores if fewer). In the CI run above, on an 8-core machine:
+950 s of wall time and 3,629 s of CPU (60 CPU-minutes), against an aim of 150
+CPU-minutes so that the check fits 120 minutes on a 2-core machine: met. The same work less the
+supply detector's change took 1906 s and 7,432 s (123 CPU-minutes) in the CI run of e5d6306 on
+another 8-core machine, and with eight simulations at once the CI run of c55bcdd
+printed 190 CPU-minutes (1825 s, with a `signoff sim` of `cal` beside it for eleven minutes; the
+runs of 62ecb6c and e6f4d75, without it, 181 and 167), since on that machine one `cal` run took
+32 s of CPU alone, 36 s with two at once, 54 s with four and 74 s with eight (note "CI took 478
+CPU-minutes against its aim of 150"). A run on a 2-core machine was not made.
 
 ## Documents
 

@@ -85,17 +85,17 @@ named in section 9.
 | parameter | condition | min | typ | max | unit | source | run |
 |---|---|---|---|---|---|---|---|
 | VREF after calibration | nominal, three corners | 0.5931 | 0.5963 | 0.5980 | V | extracted | CI |
-| VREF spread, sigma/mean | 30 samples at tt (limit 0.833) | | 0.453 | | % | extracted | CI |
+| VREF spread, sigma/mean | 30 samples at tt (limit 0.833) | | 0.470 | | % | extracted | CI |
 | VREF spread, sigma/mean | 10,000 draws a corner, design of 2aed585 | 0.497 | 0.502 | 0.506 | % | model | records |
-| residual OTA offset after calibration, magnitude | nominal and 30 samples a corner (limit 1 mV) | 0.003 | 0.578 | 0.944 | mV | extracted | CI |
-| OTA offset before calibration | nominal | -0.79 | -0.63 | +0.10 | mV | extracted | CI |
-| OTA offset before calibration | 30 samples a corner | -7.66 | | +12.50 | mV | extracted | CI |
+| residual OTA offset after calibration, magnitude | nominal and 30 samples a corner (limit 1 mV) | 0.0002 | 0.577 | 0.945 | mV | extracted | CI |
+| OTA offset before calibration | nominal | -0.78 | -0.63 | +0.08 | mV | extracted | CI |
+| OTA offset before calibration | 30 samples a corner | -7.90 | | +14.67 | mV | extracted | CI |
 | trim step, input-referred | nominal, at the corner's temperature, design of 2aed585 | 0.72 | 0.82 | 0.97 | mV | model | records |
 | temperature coefficient, box, 0 to 70 C | code from 27 C held (limit 200) | 68.8 | 91.2 | 116.4 | ppm/C | extracted | CI |
 | temperature coefficient, silicon estimate | code from 27 C held, kit card's res_xhigh_po coefficients, design of 2aed585 | 70.2 | 95.8 | 121.5 | ppm/C | model | records |
 | line sensitivity, 1.6 to 1.98 V | mid-scale code (limit 3) | 0.004 | 0.004 | 0.028 | %/V | extracted | CI |
-| VREF within 1 % and done, from the supply source at 1.6 V | 10 us ramp, nominal (limit 250) | 192.5 | 199.4 | 207.7 | us | extracted | CI |
-| VREF within 1 % and done, from the supply source at 1.6 V | 10 us ramp, 30 samples a corner | 191.9 | | 259.4 | us | extracted | CI |
+| VREF within 1 % and done, from the supply source at 1.6 V | 10 us ramp, nominal (limit 250) | 192.9 | 199.4 | 207.9 | us | extracted | CI |
+| VREF within 1 % and done, from the supply source at 1.6 V | 10 us ramp, 30 samples a corner | 192.3 | | 257.5 | us | extracted | CI |
 | supply current after done, clock stopped | nominal and 30 samples a corner (limit 4 at tt; the project's budget 1.8 at tt) | 1.43 | 1.67 | 2.19 | uA | extracted | CI |
 | VREF's peak before done, against its final value | power-up, nominal and 30 samples a corner (limit 110) | 3.7 | 6.3 | 9.2 | % | extracted | CI |
 | supply rejection, source through 1 kohm to VREF | 1 kHz, closed loop, mid-scale code (limit 40) | 59.3 | 65.0 | 75.2 | dB | extracted | CI |
@@ -141,7 +141,7 @@ lacks headroom, or the core is not up, it reports a bad supply, so that a slow s
 the search until the loop can regulate (3 ms ramps calibrate at every corner, section 7.4). A supply dip
 that re-arms the start-up resets the logic, and the macro calibrates again. In the earlier draws, 3 of the 30
 ss_cold samples re-armed the start-up once during the power-up itself, after the loop's first
-overshoot, and the logic started again; in the CI run one ss_cold sample settled in 259.4 us
+overshoot, and the logic started again; in the CI run one ss_cold sample settled in 257.5 us
 (section 10).
 
 VREF never waits for the clock. A missing-clock detector, two ramps of a copy of the core current
@@ -205,8 +205,8 @@ drop, and computes VREF with the residual left.
 | parts within 1 mV | 100.00 | 100.00 | 99.99 | % |
 | VREF sigma/mean after calibration, model | 0.502 | 0.506 | 0.497 | % |
 | VREF sigma/mean, transistors over the same samples (mid-scale, offset taken out) | 0.446 | 0.464 | 0.421 | % |
-| VREF sigma/mean, the 30 samples of the CI run of 2aed585 (calibrated by the macro); of this design's CI run 0.453 | 0.358 | | | % |
-| residual worst, the 30 samples a corner of the CI run of 2aed585 (this design's CI run: 0.596, 0.683, 0.944) | 0.684 | 0.608 | 0.748 | mV |
+| VREF sigma/mean, the 30 samples of the CI run of 2aed585 (calibrated by the macro); of this design's CI run 0.470 | 0.358 | | | % |
+| residual worst, the 30 samples a corner of the CI run of 2aed585 (this design's CI run: 0.596, 0.681, 0.945) | 0.684 | 0.608 | 0.748 | mV |
 
 The model's draws spread VREF by 0.50 %, 3 sigma 1.5 % against the limit of 2.5 %. The
 transistors over the 100 samples give 0.45 %, and the 30 samples that the sign-off run draws lie
@@ -313,7 +313,7 @@ Every figure above names one of these runs.
 
 | run | what was run | date |
 |---|---|---|
-| CI | `bash .ci/run` on a clean clone of commit e5d6306, which runs `signoff run` on every configuration in `signoff/`: every row of drovane passed (27 of 27), faults 4 of 4 caught; 1906 s of wall time and 123 CPU-minutes, four simulations at once on an 8-core machine | 2026-12-23 |
+| CI | `bash .ci/run` on a clean clone of commit 4ff76a6, which runs `signoff run` on every configuration in `signoff/`: every row of drovane passed (27 of 27), faults 4 of 4 caught; 950 s of wall time and 60 CPU-minutes, four simulations at once on an 8-core machine | 2026-12-23 |
 | records | `make records` on the design of commit 2aed585: the model bench at the three corners, nominal and over 100 samples each, and `model/records.py report` | 2026-12-22 |
 | plots | `make plots` on the design of commit 2aed585: the benches tc, cal, noise and loop through `signoff sim`, and the plots of this datasheet | 2026-12-22 |
 | psrr plot | the psrr bench at the three corners through `signoff sim` on commit ee8b0c8, whose supply rejection is that of the CI run, and `scripts/plot_psrr.py` | 2026-12-23 |
@@ -328,7 +328,7 @@ These rows are listed on the pending list, which CI prints.
 | TC, stretch | 100 ppm/C | 116.4 ppm/C at ss_cold (91.2 at tt, 68.8 at ff_hot) | the core's curvature at the slow corner |
 | output noise at 1 kHz, stretch | 1 uV/rtHz | 1.35 uV/rtHz at tt (1.38 at ff_hot) | OTA input pair and mirror devices (section 7.3) |
 | resistor network matching, the architecture's allotment | 0.1 % | 0.129 % | out of reach within the area budget after three attempts (note "Core resistor mismatch misses its 0.1 % allotment") |
-| settle over mismatch | 250 us in every sample | 259.4 us in ss_cold sample 7 (1 of 30 ss_cold samples over; every nominal run and every tt and ff_hot sample met) | in the earlier draws the start-up re-armed once during the power-up in such samples (section 5; note "The start-up re-armed during power-up in three ss_cold samples"); this sample's waveform was not read; the row is judged at the nominal runs, which meet it |
+| settle over mismatch | 250 us in every sample | 257.5 us in ss_cold sample 7 (1 of 30 ss_cold samples over; every nominal run and every tt and ff_hot sample met) | in the earlier draws the start-up re-armed once during the power-up in such samples (section 5; note "The start-up re-armed during power-up in three ss_cold samples"); this sample's waveform was not read; the row is judged at the nominal runs, which meet it |
 
 The logic takes 166 standard cells after routing (131 after synthesis) against the
 architecture's 150; this has no row of its own.

@@ -82,3 +82,7 @@ breakpoints merge (5,842 and 6,103 time points against 5,820: no gain); tc with 
 instance and the analog copy in two phases of one deck (`.if` on a parameter, then alterparam
 and reset): with `.if` in the deck ngspice evaluates the kit's parameters in file order and
 stops on "Undefined parameter [rrdl]", so tc still carries both instances in every run.
+
+The CI run of 4ff76a6 (the same benches, with the supply detector of 786b0bb) took 950 s and 60
+CPU-minutes on another 8-core machine, where one nominal `cal` run at tt took 25 s of CPU alone
+(32 s on the machine of the runs above).
