@@ -27,17 +27,19 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layouts: $(LAYOUTS)
 build/gds/%.gds: layout/%.tcl
 	mkdir -p build/gds
+	rm -f $@
 	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl \
 	  < /dev/null > $*.log 2>&1 || { cat $*.log; exit 1; }
 	@test -f $@ || { cat build/gds/$*.log; echo "layout/$*.tcl wrote no $@"; exit 1; }
 
 # The resistor array's extraction with each string merged into one device, for the benches: the
-# 155 drawn units simulate some 50 times slower than their schematic
+# drawn units simulate some 50 times slower than their schematic
 build/extracted/vref_res_merged.spice: build/gds/vref_res.gds scripts/merge_series_resistors.py \
-  layout/extract.toml
+  layout/extract.toml cells/vref_res.spice
 	signoff extract layout/extract.toml vref_res > build/extract-vref_res.log 2>&1 \
 	  || { cat build/extract-vref_res.log; exit 1; }
-	python3 scripts/merge_series_resistors.py build/extracted/vref_res.spice $@
+	python3 scripts/merge_series_resistors.py build/extracted/vref_res.spice \
+	  cells/vref_res.spice $@
 
 # The main job: the whole macro powering up and calibrating at tt, logic acting.
 power-up: build

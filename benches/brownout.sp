@@ -7,9 +7,10 @@ Drovane brownout: a supply dip after calibration re-arms the start-up and the ma
 * rdy resets the logic and the macro calibrates again.
 .include fixture.spice
 .include ../cells/drovane.spice
+.include ../cells/ptrim_reduced.spice
 .param vlow = 0.8
 Xfix src vdd vref 0 fixture tr=10u t2=250u t3=255u v3={vlow} t4=275u t5=285u
-Xdut vdd 0 clk src vref done drovane
+Xdut vdd 0 clk src vdd 0 0 0 0 0 vref done drovane
 
 * 500 kHz clock at the source's level, 20 ns edges
 * The control section stops it low after each done and starts it again in the low phase at
@@ -19,7 +20,7 @@ Vclk clk 0 pulse(0 {vdd} 1u 20n 20n 0.98u 2u)
 .csparam vddc = {vdd}
 
 .options method=gear
-.save v(vref) v(done) v(src) v(vdd) v(xdut.a) v(xdut.b) v(xdut.t5) v(xdut.t4) v(xdut.t3)
+.save v(vref) v(done) v(src) v(vdd) v(xdut.a) v(xdut.b) v(xdut.tp) v(xdut.t5) v(xdut.t4) v(xdut.t3)
 + v(xdut.t2) v(xdut.t1) v(xdut.t0)
 .control
 * first done: the clock ends with the pulse under way (pulse k rises at 1 + 2 k us)
@@ -49,7 +50,7 @@ if t_s < 649u
   delete all
   resume
 end
-let dba = v(xdut.b) - v(xdut.a)
+let dba = v(xdut.tp) - v(xdut.a)
 * done against the supply, so that the dip itself does not read as a reset
 let dn = v(done) / max(v(vdd), 0.2)
 let t_fall = -1

@@ -7,13 +7,14 @@ Drovane cal: the whole macro powering up and calibrating, logic acting, one run 
 * no figure when done never rises.
 .include fixture.spice
 .include ../cells/drovane.spice
+.include ../cells/ptrim_reduced.spice
 .param tramp = 10u
 .param fclk  = 500k
 .csparam tend = {tramp + 145 / fclk}
 .csparam t16c = {tramp * min(1, 1.6 / vdd)}
 .csparam t12c = {tramp * min(1, 1.2 / vdd)}
 Xfix src vdd vref 0 fixture tr={tramp}
-Xdut vdd 0 clk src vref done drovane
+Xdut vdd 0 clk src vdd 0 0 0 0 0 vref done drovane
 
 * clock at the source's level, 20 ns edges, from the start to the end
 * The control section stops it low after the first done, as a PMIC would once the reference
@@ -26,7 +27,7 @@ Xdut vdd 0 clk src vref done drovane
 Vclk clk 0 pulse(0 {vdd} {0.5 / fclk} 20n 20n {0.5 / fclk - 20n} {1 / fclk} {nclk})
 
 .options method=gear
-.save v(vref) v(done) v(src) v(vdd) v(xdut.a) v(xdut.b) v(xdut.xan.xcore.c) v(xdut.vg)
+.save v(vref) v(done) v(src) v(vdd) v(xdut.a) v(xdut.b) v(xdut.tp) v(xdut.xan.xcore.c) v(xdut.vg)
 + v(xdut.cls) v(xdut.cph) v(xdut.xan.oout) v(xdut.t5) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1)
 + v(xdut.t0) i(v.xfix.vsrc)
 .control
@@ -44,7 +45,7 @@ if t_stop < tend - 1u
   delete all
   resume
 end
-let dba = v(xdut.b) - v(xdut.a)
+let dba = v(xdut.tp) - v(xdut.a)
 let dbc = v(xdut.b) - v(xdut.xan.xcore.c)
 let t1 = tend - 10u
 
@@ -120,7 +121,7 @@ if t_done > 0
   echo "t_done_us = $&t_done_us"
 end
 
-* offset before calibration: V(B) - V(A) at mid-scale just before the loop first opens
+* offset before calibration: V(tp) - V(A), in+ against in-, at mid-scale just before the loop first opens
 let t_w = -1
 meas tran t_w when v(xdut.cls) = 0.8 fall = 1 td = 5u
 if t_w > 0

@@ -6,6 +6,7 @@ Drovane clock_low: the clock held low from power-up, cal_en at {cal_en}, VREF re
 * detector. Times count from the source reaching 1.6 V. Figures only once done has risen.
 .include fixture.spice
 .include ../cells/drovane.spice
+.include ../cells/ptrim_reduced.spice
 .param cal_en = 1
 .param tramp  = 10u
 
@@ -19,7 +20,7 @@ Drovane clock_low: the clock held low from power-up, cal_en at {cal_en}, VREF re
 .csparam tend  = {tramp * min(1, 1.6 / vdd) + 400u}
 
 Xfix src vdd vref 0 fixture tr={tramp}
-Xdut vdd 0 clk cal vref done drovane
+Xdut vdd 0 clk cal vdd 0 0 0 0 0 vref done drovane
 
 * pins: clock at vss, cal_en at the source's level or at vss
 Vclk clk 0 0

@@ -7,6 +7,7 @@ Drovane clock_stop: the clock stops high in the middle of the search, VREF relea
 * reaching 1.6 V. Figures only once done has risen after a stop within the search.
 .include fixture.spice
 .include ../cells/drovane.spice
+.include ../cells/ptrim_reduced.spice
 .param tramp = 10u
 
 * nominal calibrated VREF at this corner, chosen by its supply (ss_cold 1.6 V, tt 1.8 V, ff_hot
@@ -19,7 +20,7 @@ Drovane clock_stop: the clock stops high in the middle of the search, VREF relea
 .csparam tend  = {tramp * min(1, 1.6 / vdd) + 400u}
 
 Xfix src vdd vref 0 fixture tr={tramp}
-Xdut vdd 0 clk src vref done drovane
+Xdut vdd 0 clk src vdd 0 0 0 0 0 vref done drovane
 
 * 500 kHz clock at the source's level, 20 ns edges: 60 low pulses, the last ending at 120 us
 Vclk clk 0 pulse({vdd} 0 1u 20n 20n 0.98u 2u 60)

@@ -14,9 +14,11 @@ Drovane line: VREF against the supply, 1.6 to 1.98 V, at the corner's temperatur
 * 0.38 V) x 100.
 .include fixture.spice
 .include ../cells/drovane.spice
+.include ../cells/ptrim_reduced.spice
 .param tr = 10u
 Xfix src vdd vref 0 fixture tr={tr} v1=1.6 t2=400u t3=600u v3=1.98
-Xdut vdd 0 vref vg vg a b t5 t4 t3 t2 t1 t0 cls cph crst cmp_clk cmp_en q rdy fast pgood adone drovane_analog
+Xdut vdd 0 vref vg vg a b t5 t4 t3 t2 t1 t0 cls cph crst cmp_clk cmp_en q rdy fast pgood adone
++ vdd 0 0 0 0 0 tp drovane_analog
 .include midscale.spice
 .save v(vref) v(b) v(xdut.xcore.c) v(vdd) v(src)
 .control

@@ -11,8 +11,10 @@ Drovane loop: loop gain of the reference loop by Tian's probe at the OTA output
 * code (t5 = 1), with the core current checked.
 .include fixture.spice
 .include ../cells/drovane.spice
+.include ../cells/ptrim_reduced.spice
 Xfix src vdd vref 0 fixture
-Xdut vdd 0 vref vgo vg a b t5 t4 t3 t2 t1 t0 cls cph crst cmp_clk cmp_en q rdy fast pgood adone drovane_analog
+Xdut vdd 0 vref vgo vg a b t5 t4 t3 t2 t1 t0 cls cph crst cmp_clk cmp_en q rdy fast pgood adone
++ vdd 0 0 0 0 0 tp drovane_analog
 .include midscale.spice
 Vi vg vgo dc 0 ac 1
 Ii 0 vg dc 0 ac 0

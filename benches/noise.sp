@@ -10,9 +10,11 @@ Drovane noise: output noise density at VREF from .noise, mid-scale code, closed 
 * off by about 7 % there. .noise runs with the sparse solver (KLU breaks it here).
 .include fixture.spice
 .include ../cells/drovane.spice
+.include ../cells/ptrim_reduced.spice
 .options sparse
 Xfix src vdd vref 0 fixture
-Xdut vdd 0 vref vg vg a b t5 t4 t3 t2 t1 t0 cls cph crst cmp_clk cmp_en q rdy fast pgood adone drovane_analog
+Xdut vdd 0 vref vg vg a b t5 t4 t3 t2 t1 t0 cls cph crst cmp_clk cmp_en q rdy fast pgood adone
++ vdd 0 0 0 0 0 tp drovane_analog
 .include midscale.spice
 .nodeset v(vg)={vdd - 1.25} v(a)=1.0 v(b)=1.0 v(xdut.xcore.c)=0.88 v(vref)=0.6
 * a dummy input for .noise (the output noise is what is judged)

@@ -10,9 +10,11 @@ Drovane psrr: supply rejection from the source to VREF, mid-scale code, closed l
 * current checked.
 .include fixture.spice
 .include ../cells/drovane.spice
+.include ../cells/ptrim_reduced.spice
 Xfix src vdds vref 0 fixture
 Vac  vdds vdd dc 0 ac 1
-Xdut vdd 0 vref vg vg a b t5 t4 t3 t2 t1 t0 cls cph crst cmp_clk cmp_en q rdy fast pgood adone drovane_analog
+Xdut vdd 0 vref vg vg a b t5 t4 t3 t2 t1 t0 cls cph crst cmp_clk cmp_en q rdy fast pgood adone
++ vdd 0 0 0 0 0 tp drovane_analog
 .include midscale.spice
 * node guesses from each corner's settled power-up, as in the loop bench
 .param dno = {vdd < 1.7 ? 0.64 : (vdd > 1.9 ? 0.38 : 0.52)}

@@ -13,6 +13,7 @@ Drovane startup: the self-biased core and bias start and VREF settles, supply ra
 * peaks near 1.7 V at tt before the loop takes over; in the macro the logic holds it until done.
 .include fixture.spice
 .include ../cells/drovane.spice
+.include ../cells/ptrim_reduced.spice
 .param force = 1
 .param t16 = {tramp * min(1, 1.6 / vdd)}
 * values for the control section
@@ -20,7 +21,8 @@ Drovane startup: the self-biased core and bias start and VREF settles, supply ra
 .csparam t16c = {tramp * min(1, 1.6 / vdd)}
 .csparam tmx = {tramp > 100u ? 1u : 0.2u}
 Xfix src vdd vref 0 fixture tr={tramp}
-Xdut vdd 0 vref vg vg a b t5 t4 t3 t2 t1 t0 cls cph crst cmp_clk cmp_en q rdy fast pgood adone drovane_analog
+Xdut vdd 0 vref vg vg a b t5 t4 t3 t2 t1 t0 cls cph crst cmp_clk cmp_en q rdy fast pgood adone
++ vdd 0 0 0 0 0 tp drovane_analog
 .include midscale.spice
 * The forced sink grows with the pin from 0.5 to 1.5 V: a full 2 uA from a supply of a few mV
 * drove vg below ground and took the simulator down to nanosecond steps for hundreds of us. It

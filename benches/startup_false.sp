@@ -11,9 +11,11 @@ Drovane startup_false: the macro leaves the false state of the plan's second rev
 * core conducting (the drop across R1 over 60 mV), else 0.
 .include fixture.spice
 .include ../cells/drovane.spice
+.include ../cells/ptrim_reduced.spice
 .param force = 0
 Xfix src vdd vref 0 fixture tr=1n
-Xdut vdd 0 vref vg vg a b t5 t4 t3 t2 t1 t0 cls cph crst cmp_clk cmp_en q rdy fast pgood adone drovane_analog
+Xdut vdd 0 vref vg vg a b t5 t4 t3 t2 t1 t0 cls cph crst cmp_clk cmp_en q rdy fast pgood adone
++ vdd 0 0 0 0 0 tp drovane_analog
 .include midscale.spice
 * the forced sink ends on a 1 us ramp whose corners are time points, as in startup
 Vfg fgate 0 pwl(0 1 20u 1 21u 0)

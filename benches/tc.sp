@@ -13,12 +13,14 @@ Drovane tc: calibrate at 27 C with the logic, hold the code on an analog-only co
 * tc_ppm = (max - min) / (VREF(27 C) x 70 K), the box method.
 .include fixture.spice
 .include ../cells/drovane.spice
+.include ../cells/ptrim_reduced.spice
 Vclk clk 0 pulse(0 {vdd} 1u 20n 20n 0.98u 2u)
 .csparam vddc = {vdd}
 Xfix src vdd vref 0 fixture
-Xcal vdd 0 clk src vref done drovane
+Xcal vdd 0 clk src vdd 0 0 0 0 0 vref done drovane
 Xfix2 src2 vdd2 vref2 0 fixture
-Xdut vdd2 0 vref2 vg vg a b t5 t4 t3 t2 t1 t0 cls cph crst cmp_clk cmp_en q rdy fast pgood adone drovane_analog
+Xdut vdd2 0 vref2 vg vg a b t5 t4 t3 t2 t1 t0 cls cph crst cmp_clk cmp_en q rdy fast pgood adone
++ vdd2 0 0 0 0 0 tp drovane_analog
 * the analog copy's logic pins; the code pins are set to the calibrated code below
 Vt5    t5      0 {vdd}
 Vt4    t4      0 0

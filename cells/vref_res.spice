@@ -8,16 +8,17 @@
 * centroid; here each string is one device of the summed length, which has the same mismatch
 * distribution (4.64 % / sqrt(w l) over the string) and simulates 13 times faster. LVS merges the
 * drawn series units into these devices.
-.subckt vref_res a b c vref vss
+.subckt vref_res a b c r1t vref vss
 
-* 10 units, I_P = dVSG / R1 = 0.12 uA at 27 C, sigma 0.15 %
-XR1   b     c    vss  sky130_fd_pr__res_xhigh_po  w=1.41  l=677
+* 9 units, the fixed part of R1 from the tapped section's end (r1t) to c, sigma 0.16 %
+* TODO: I_P = dVSG / R1 = 0.12 uA at 27 C, R1 being this part and the tapped section
+XR1   r1t   c    vss  sky130_fd_pr__res_xhigh_po  w=1.41  l=609.3
 
-* 61 units each, R3 / R1 = 6.1 for the least box TC of the ideal-loop sweep (5.8 to 6.3)
-XR3a  a     vss  vss  sky130_fd_pr__res_xhigh_po  w=1.41  l=4129.7
-XR3b  b     vss  vss  sky130_fd_pr__res_xhigh_po  w=1.41  l=4129.7
+* 58 units each, R3 / R1 = 6.1 for the least box TC of the ideal-loop sweep (5.8 to 6.3)
+XR3a  a     vss  vss  sky130_fd_pr__res_xhigh_po  w=1.41  l=3926.6
+XR3b  b     vss  vss  sky130_fd_pr__res_xhigh_po  w=1.41  l=3926.6
 
-* 21 units, VREF = R4 x 0.283 uA = 0.593 V at tt, 27 C
-XR4   vref  vss  vss  sky130_fd_pr__res_xhigh_po  w=1.41  l=1421.7
+* 20 units, VREF = R4 (dVSG / R1 + VSG / R3). TODO: VREF = 0.593 V at tt, 27 C
+XR4   vref  vss  vss  sky130_fd_pr__res_xhigh_po  w=1.41  l=1354
 
 .ends vref_res

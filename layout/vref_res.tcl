@@ -13,6 +13,15 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# Strings, each a character in the row (d for a dummy): units, net at the first and last end
+set strings {
+    1   9   r1t   c
+    a   58  a     vss
+    b   58  b     vss
+    4   20  vref  vss
+}
+set ports {a b c r1t vref vss}
+
 # Unit and array
 set width      1.41
 set length     67.7
@@ -21,36 +30,163 @@ set first_x    1.27
 set head_low   {0.595 2.7}
 set head_high  {70.29 72.395}
 
-# One unit a character, left to right: 1 = R1, a = R3a, b = R3b, 4 = R4, d = dummy.
-# Each string's units sum to the centre unit's position, so every centroid is the array's.
-set pattern [join {
-    dbaba4baba1ba4bababa4baba1ba4bababa4ba1b
-    aba4bababa4ba1baba4bababa4baba1ba4baba4a
-    4bab1abab4ababab4abab1ab4ababab4abab1ab4
-    ababab4ab1abab4ababab4ab1abab4ababd
-} ""]
-set units [string length $pattern]
-set centre [expr {($units - 1) / 2.0}]
-foreach string {1 a b 4} count {10 61 61 21} {
-    set sum 0
-    set found 0
-    for {set i 0} {$i < $units} {incr i} {
-        if {[string index $pattern $i] eq $string} { incr sum $i; incr found }
+# Moments of each string about the row's centre, in half pitches
+proc moments {pattern keys} {
+    set last [expr {[string length $pattern] - 1}]
+    foreach key $keys { set moment($key) 0 }
+    for {set i 0} {$i <= $last} {incr i} {
+        set key [string index $pattern $i]
+        if {[info exists moment($key)]} { incr moment($key) [expr {2 * $i - $last}] }
     }
-    if {$found != $count || $sum != $centre * $count} {
-        error "string $string: $found units, centroid off the centre"
-    }
+    return [array get moment]
 }
 
-# Strings, their end nets and track heights
-set start      {1 b    a a    b b    4 vref}
-set finish     {1 c    a vss  b vss  4 vss}
-set inner_low  {1 -1.0 a -1.8 b -2.6 4 -3.4}
-set inner_high {1 74.0 a 74.8 b 75.6 4 76.4}
-set port_low   {a -4.2 b -5.0 c -5.8 vref -6.6}
-set port_high  {vss 77.2}
+# One unit of string high one place left and one of string low one place right, either as
+# neighbours or through a third string, as near the centre as the row allows
+proc shift {pattern high low keys} {
+    set last [expr {[string length $pattern] - 1}]
+    set centre [expr {$last / 2.0}]
+    set best ""
+    set reach $last
+    for {set i 1} {$i < $last - 1} {incr i} {
+        if {[string range $pattern $i [expr {$i + 1}]] eq "$low$high"} {
+            set distance [expr {abs($i + 0.5 - $centre)}]
+            if {$distance < $reach} { set reach $distance; set best [list $i] }
+        }
+    }
+    foreach via $keys {
+        if {$via eq $high || $via eq $low} { continue }
+        for {set i 1} {$i < $last - 1} {incr i} {
+            if {[string range $pattern $i [expr {$i + 1}]] ne "$via$high"} { continue }
+            for {set j 1} {$j < $last - 1} {incr j} {
+                if {abs($j - $i) < 2} { continue }
+                if {[string range $pattern $j [expr {$j + 1}]] ne "$low$via"} { continue }
+                set distance [expr {max(abs($i + 0.5 - $centre), abs($j + 0.5 - $centre))}]
+                if {$distance < $reach} { set reach $distance; set best [list $i $j] }
+            }
+        }
+    }
+    if {$best eq ""} { error "no swap moves string $high left and string $low right" }
+    foreach i $best {
+        set pair [string range $pattern $i [expr {$i + 1}]]
+        set pattern [string replace $pattern $i [expr {$i + 1}] [string reverse $pair]]
+    }
+    return $pattern
+}
+
+# Row of units, one character each, a dummy d at both ends. Each string's units are spread
+# evenly over the left half and mirrored into the right, so every even string centres exactly.
+# The middle units of odd strings sit at the centre, the shortest string innermost, and swaps of
+# neighbouring units near the centre take out the moments they leave. An odd string cannot
+# centre on the gap between two units, so a row of even length with an odd string gets a
+# dummy at its centre.
+proc interleave {strings} {
+    set keys {}
+    set interior 0
+    set odd {}
+    foreach {key units from to} $strings {
+        lappend keys $key
+        set count($key) $units
+        incr interior $units
+        if {$units % 2} { lappend odd [list $units $key] }
+    }
+    set middle ""
+    if {[llength $odd] && $interior % 2 == 0} {
+        set middle d
+        incr interior
+    }
+
+    # Left half
+    set half {}
+    foreach key $keys {
+        for {set j 0} {$j < $count($key) / 2} {incr j} {
+            lappend half [list [expr {($j + 0.5) * $interior / $count($key)}] $key]
+        }
+    }
+    set left ""
+    foreach unit [lsort -real -index 0 $half] { append left [lindex $unit 1] }
+
+    # Centre
+    set side 0
+    foreach unit [lsort -integer -index 0 $odd] {
+        set key [lindex $unit 1]
+        if {$middle eq ""} {
+            set middle $key
+        } elseif {$side} {
+            set middle "$middle$key"
+        } else {
+            set middle "$key$middle"
+        }
+        set side [expr {!$side}]
+    }
+    set pattern "d$left$middle[string reverse $left]d"
+
+    # Balance the middle units
+    for {set pass 0} {$pass <= [llength $odd]} {incr pass} {
+        set moment [moments $pattern $keys]
+        set high ""
+        set low ""
+        foreach {key value} $moment {
+            if {$value > 0 && ($high eq "" || $value > [dict get $moment $high])} { set high $key }
+            if {$value < 0 && ($low eq "" || $value < [dict get $moment $low])} { set low $key }
+        }
+        if {$high eq ""} { return $pattern }
+        set pattern [shift $pattern $high $low $keys]
+    }
+    error "strings still off the centre after $pass swaps"
+}
+
+# Pattern and its check: every string's units, and its centroid on the row's centre
+set pattern [interleave $strings]
+set units [string length $pattern]
+set moment [moments $pattern [lmap {key count from to} $strings {set key}]]
+foreach {string count from to} $strings {
+    set found [regexp -all $string $pattern]
+    if {$found != $count || [dict get $moment $string] != 0} {
+        error "string $string: $found of $count units, moment [dict get $moment $string]"
+    }
+}
+if {[string index $pattern 0] ne "d" || [string index $pattern end] ne "d"} {
+    error "no dummy at an end of the row"
+}
+puts "vref_res pattern, $units units: $pattern"
+
+# Tracks: one inner pair a string, then the ports' tracks outward. Every string starts at the
+# low heads and turns at alternate ends, so an odd string ends at the high heads.
 set track      0.4
 set via        0.26
+set spacing    0.8
+set inner_low  {}
+set inner_high {}
+set y_low      -1.0
+set y_high     74.0
+foreach {string count from to} $strings {
+    dict set inner_low $string $y_low
+    dict set inner_high $string $y_high
+    set y_low [expr {$y_low - $spacing}]
+    set y_high [expr {$y_high + $spacing}]
+    set need(low,$from) 1
+    set need([expr {$count % 2 ? "high" : "low"}],$to) 1
+}
+
+# Inner dummies are tied to vss at both ends, the end dummies through the guard ring
+if {[regexp -all d $pattern] > 2} {
+    set need(low,vss) 1
+    set need(high,vss) 1
+}
+if {![info exists need(low,vss)] && ![info exists need(high,vss)]} { set need(high,vss) 1 }
+set port_low   {}
+set port_high  {}
+foreach net $ports {
+    if {[info exists need(low,$net)]} {
+        dict set port_low $net $y_low
+        set y_low [expr {$y_low - $spacing}]
+    }
+    if {[info exists need(high,$net)]} {
+        dict set port_high $net $y_high
+        set y_high [expr {$y_high + $spacing}]
+    }
+}
 
 # Units from the kit's generator, one guard ring tied to vss on metal1 at both sides
 box values 0 0 0 0
@@ -78,20 +214,20 @@ proc run {x1 x2 y} {
 
 # Port tracks across the whole array
 set left  [expr {-$track / 2}]
-set right [expr {$ring_right + $track / 2}]
-foreach {net y} [concat $port_low $port_high] {
-    run 0 $ring_right $y
-    set port_y($net) $y
+foreach side {low high} {
+    foreach {net y} [set port_$side] {
+        run 0 $ring_right $y
+    }
 }
 
 # Series strings, turning at alternate ends
-foreach string {1 a b 4} {
+foreach {string count from to} $strings {
     set members {}
     for {set i 0} {$i < $units} {incr i} {
         if {[string index $pattern $i] eq $string} { lappend members $i }
     }
     set last [expr {[llength $members] - 1}]
-    drop [lindex $members 0] low $port_y([dict get $start $string])
+    drop [lindex $members 0] low [dict get $port_low $from]
     for {set k 0} {$k < $last} {incr k} {
         set i [lindex $members $k]
         set j [lindex $members [expr {$k + 1}]]
@@ -102,12 +238,17 @@ foreach string {1 a b 4} {
         run [unit_x $i] [unit_x $j] $y
     }
     if {$last % 2 == 0} { set side high } else { set side low }
-    set net [dict get $finish $string]
-    if {[lsearch [set port_$side] $net] < 0} { error "no $side track for $net" }
-    drop [lindex $members end] $side $port_y($net)
+    drop [lindex $members end] $side [dict get [set port_$side] $to]
 }
 
-# Dummies shorted to the guard ring
+# Inner dummies to the vss tracks
+for {set i 1} {$i < $units - 1} {incr i} {
+    if {[string index $pattern $i] ne "d"} { continue }
+    drop $i low [dict get $port_low vss]
+    drop $i high [dict get $port_high vss]
+}
+
+# End dummies shorted to the guard ring
 foreach x [list 0 $ring_right] i [list 0 [expr {$units - 1}]] {
     set head_x [unit_x $i]
     foreach head [list $head_low $head_high] {
@@ -116,18 +257,29 @@ foreach x [list 0 $ring_right] i [list 0 [expr {$units - 1}]] {
     }
 }
 
-# Guard ring up to the vss track
+# Guard ring to the vss tracks
+set h [expr {$track / 2}]
+set v [expr {$via / 2}]
 foreach x [list 0 $ring_right] {
-    set h [expr {$track / 2}]
-    set v [expr {$via / 2}]
-    set y $port_y(vss)
-    rect metal1 [expr {$x - $h}] [lindex $head_high 0] [expr {$x + $h}] [expr {$y + $h}]
-    rect via1 [expr {$x - $v}] [expr {$y - $v}] [expr {$x + $v}] [expr {$y + $v}]
+    if {[dict exists $port_high vss]} {
+        set y [dict get $port_high vss]
+        rect metal1 [expr {$x - $h}] [lindex $head_high 0] [expr {$x + $h}] [expr {$y + $h}]
+        rect via1 [expr {$x - $v}] [expr {$y - $v}] [expr {$x + $v}] [expr {$y + $v}]
+    }
+    if {[dict exists $port_low vss]} {
+        set y [dict get $port_low vss]
+        rect metal1 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [lindex $head_low 1]
+        rect via1 [expr {$x - $v}] [expr {$y - $v}] [expr {$x + $v}] [expr {$y + $v}]
+    }
 }
 
-# Port labels on metal2
-foreach net {a b c vref vss} {
-    set y $port_y($net)
+# Port labels on metal2, one a port, low tracks first
+foreach net $ports {
+    if {[dict exists $port_low $net]} {
+        set y [dict get $port_low $net]
+    } else {
+        set y [dict get $port_high $net]
+    }
     box values [internal $left] [internal [expr {$y - 0.2}]] \
         [internal 2.0] [internal [expr {$y + 0.2}]]
     label $net c metal2

@@ -9,7 +9,8 @@ VREF that the core resistor network alone gives, ideal sources at A, B and C
 .param vb    = 0.995
 .param dvsg  = 0.12
 
-Xres  a b c vref vss  vref_res
+* r1t tied to B, the tapped section of R1 taken as a short
+Xres  a b c b vref vss  vref_res
 Vss   vss  0     0
 Va    a    vss   {va}
 Vb    b    vss   {vb}
