@@ -102,7 +102,8 @@ cal-400k: build
 	  --out build/records/cal-400k-ss_cold 2>&1 | tee build/records/cal-400k.txt
 
 # The model's fitted parameters at each corner, committed as model/params/CORNER.json (generated:
-# the logic bench reads the comparator table from tt.json)
+# the logic bench reads the comparator table from tt.json), and the production trim's step at
+# each corner that cal's tester reads, benches/ptrim_steps.spice (generated)
 .PHONY: model-params records
 model-params: build
 	mkdir -p build/records
@@ -112,6 +113,8 @@ model-params: build
 	  python3 model/records.py params build/records/model-$$c/spec/model/$$c $$c \
 	    model/params/$$c.json || exit 1; \
 	done
+	python3 model/drovane.py ptrim-steps model/params/tt.json model/params/ss_cold.json \
+	  model/params/ff_hot.json > benches/ptrim_steps.spice
 
 # The model's records (build/records/records.md): mismatch fitted from the block benches over 100
 # samples a corner, the calibration yield over 10,000 draws, TC over mismatch with the code held,

@@ -11,10 +11,29 @@ Drovane cal: the whole macro powering up and calibrating, logic acting, one run 
 .param tramp = 10u
 .param fclk  = 500k
 .csparam tend = {tramp + 145 / fclk}
+.csparam tend2 = {tramp + 145 / fclk + 60u}
 .csparam t16c = {tramp * min(1, 1.6 / vdd)}
 .csparam t12c = {tramp * min(1, 1.2 / vdd)}
 Xfix src vdd vref 0 fixture tr={tramp}
-Xdut vdd 0 clk src vdd 0 0 0 0 0 vref done drovane
+Xdut vdd 0 clk src ptrim5 ptrim4 ptrim3 ptrim2 ptrim1 ptrim0 vref done drovane
+
+* Production trim: the static pins at the supply's level, code 32 until the tester programs the
+* code that it computes from VREF at the end of the run (the model's step at the corner, from
+* ptrim_steps.spice); VREF is then read again 60 us later as vref_trimmed_v.
+.include ptrim_steps.spice
+.csparam pstep = {vdd < 1.7 ? pstep_ss_cold : (vdd > 1.9 ? pstep_ff_hot : pstep_tt)}
+Vk5 k5 0 1
+Vk4 k4 0 0
+Vk3 k3 0 0
+Vk2 k2 0 0
+Vk1 k1 0 0
+Vk0 k0 0 0
+Bp5 ptrim5 0 V = v(vdd) * v(k5)
+Bp4 ptrim4 0 V = v(vdd) * v(k4)
+Bp3 ptrim3 0 V = v(vdd) * v(k3)
+Bp2 ptrim2 0 V = v(vdd) * v(k2)
+Bp1 ptrim1 0 V = v(vdd) * v(k1)
+Bp0 ptrim0 0 V = v(vdd) * v(k0)
 
 * clock at the source's level, 20 ns edges, from the start to the end
 * The control section stops it low after the first done, as a PMIC would once the reference
@@ -33,15 +52,42 @@ Vclk clk 0 pulse(0 {vdd} {0.5 / fclk} 20n 20n {0.5 / fclk - 20n} {1 / fclk} {ncl
 .control
 * The run pauses where done first rises with the source past 1.2 V; the clock then finishes its
 * high phase and stays low (the pulse count ends with the pulse under way), and the run resumes.
+* At the end of the calibrated window (tend) it pauses again for the production trim.
 stop when v(done) gt 0.8 when time gt $&t12c
-tran 250n $&tend uic
+tran 250n $&tend2 uic
 let t_stop = time[length(time) - 1]
+let trimmed = 0
 if t_stop < tend - 1u
   let npl = floor(t_stop * fclkc - 0.5) + 1
   let p_td = 0.5 / fclkc
   let p_pw = 0.5 / fclkc - 20n
   let p_per = 1 / fclkc
   alter @vclk[pulse] = [ 0 $&vddc $&p_td 20n 20n $&p_pw $&p_per $&npl ]
+  delete all
+  stop when time gt $&tend
+  resume
+  * the tester: VREF at code 32 over the last 10 us, the code nearest 0.600 V by the model's
+  * step, one reading, no iteration
+  let tw = tend - 10u
+  meas tran vref_c32 avg v(vref) from = tw to = tend
+  let pcode = floor(ln(0.600 / vref_c32) / ln(1 + pstep) + 0.5) + 32
+  if pcode < 0
+    let pcode = 0
+  end
+  if pcode > 63
+    let pcode = 63
+  end
+  let rest = pcode
+  foreach b 5 4 3 2 1 0
+    let w = 2^$b
+    let bit = 0
+    if rest >= w
+      let bit = 1
+      let rest = rest - w
+    end
+    alter vk$b dc = $&bit
+  end
+  let trimmed = 1
   delete all
   resume
 end
@@ -78,8 +124,10 @@ if t_done > 0
   let lo = vref_v * 0.99
   let t_hi = 0
   let t_lo = 0
-  meas tran t_hi when v(vref) = hi cross = last
-  meas tran t_lo when v(vref) = lo cross = last
+  * VREF held at its calibrated value after tend, where the trim moves it
+  let vfz = v(vref) * (time le tend) + vref_v * (time gt tend)
+  meas tran t_hi when vfz = hi cross = last
+  meas tran t_lo when vfz = lo cross = last
   let t_set = t_done
   if t_hi > t_set
     let t_set = t_hi
@@ -112,6 +160,17 @@ if t_done > 0
   let vref_peak_pct = vref_pk / vref_v * 100
 
   echo "vref_v = $&vref_v"
+  * the trimmed VREF, 50 to 60 us after the code is programmed
+  if trimmed > 0
+    let t3 = tend2 - 10u
+    meas tran vref_trim avg v(vref) from = t3 to = tend2
+    let vref_trimmed_v = vref_trim
+    let vref_trim_err_pct = abs(vref_trim / 0.600 - 1) * 100
+    let ptrim_code = pcode
+    echo "ptrim_code = $&ptrim_code"
+    echo "vref_trimmed_v = $&vref_trimmed_v"
+    echo "vref_trim_err_pct = $&vref_trim_err_pct"
+  end
   echo "residual_abs_mv = $&residual_abs_mv"
   echo "code = $&code"
   echo "t_settle_us = $&t_settle_us"

@@ -19,6 +19,9 @@ Xfix src vdd vref 0 fixture
 Xdut vdd 0 vref vg vg a b t5 t4 t3 t2 t1 t0 cls cph crst cmp_clk cmp_en q rdy fast pgood adone
 + pt5 pt4 pt3 pt2 pt1 pt0 tp drovane_analog
 .include midscale.spice
+* ngspice's default reltol leaves an operating point some 0.1 mV from the solution, a fifth of a
+* step; the tight tolerances of the model bench
+.options reltol=1e-6 vntol=1e-9 abstol=1e-15 itl1=1000
 
 * the code: bit k of round(v(vc)) at the supply's level
 Vcode vc 0 32

@@ -41,7 +41,8 @@ def analog_parents():
     end = top.find(".ends drovane_analog")
     if start < 0 or end < 0:
         raise BenchError("cells/drovane.spice has no drovane_analog")
-    return "\n".join([f".include {ROOT}/cells/vref_core.spice",
+    return "\n".join([f".include {ROOT}/cells/ptrim_reduced.spice",
+                      f".include {ROOT}/cells/vref_core.spice",
                       f".include {ROOT}/cells/ota_cal.spice",
                       top[start:end + len(".ends drovane_analog")]])
 
@@ -53,6 +54,7 @@ def run_deck(name, workdir, header, netlist, params=None, extra="", body=None):
     # ngspice's default reltol leaves node voltages some 0.1 to 1 mV from the solution, more
     # than the model's error budget; the tight one needs more iterations at 0 C
     lines = [title, f".include {header}", f".include {netlist}",
+             f".include {ROOT}/cells/ptrim_reduced.spice" if name == "res" else "",
              ".options reltol=1e-6 vntol=1e-9 abstol=1e-15 itl1=1000"]
     if params:
         lines.append(".param " + " ".join(f"{k}={v:.9g}" for k, v in params.items()))
@@ -209,6 +211,7 @@ def bench_noise(work, header, netlist):
     deck = (ROOT / "benches" / "noise.sp").read_text()
     swaps = {".include fixture.spice": f".include {ROOT}/benches/fixture.spice",
              ".include ../cells/drovane.spice": analog_parents(),
+             ".include ../cells/ptrim_reduced.spice": "",
              ".include midscale.spice": f".include {ROOT}/benches/midscale.spice"}
     for old, new in swaps.items():
         if old not in deck:

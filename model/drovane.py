@@ -6,14 +6,21 @@
 
     VSG(I, T)  = V0(T) + n(T) UT ln(I / Iref) + c(T) ln^2(I / Iref)     each side of the pair
     V(A)       = VSG1(I1) + I1 Rt                                       P1 below the half-step tap
-    V(B)       = V(A) + delta                                           delta: the OTA's offset
-    I2 R1      = V(B) - VSG2(I2)                                        I_P, the PTAT term
+    V(tp)      = V(A) + delta                                           delta: the OTA's offset
+    I2 Rlo     = V(tp) - VSG2(I2)                                       I_P, the PTAT term
+    V(B)       = V(tp) + I2 Rhi                                         B above the trim's tap
+    Rlo, Rhi   = R1 - Rs (1 - F(p)), Rs (1 - F(p))                      R1 = R(B to C), Rs its
+                                                                        tapped section, F(p) the
+                                                                        section's share below
+                                                                        the tap of code p
     I(MP2)     = k2 I(MP1),  I(MP1) = I1 + V(A) / R3a,  I(MP2) = I2 + V(B) / R3b
     VREF       = k3 R4 I(MP1)                  = R4 (dVSG / R1 + VSG / R3) with ideal parts
     r(code)    = x + trim(code)                                         residual at a code
     cmp        = r(code) < D,  D = I1 Rt                                the half-step tap
 
-The parameters come from block benches (model/benches/) that model/blocks.py runs at one corner.
+The parameters come from block benches (model/benches/) that model/blocks.py runs at one corner;
+the trim's section (Rs / R1 and F) from model/ptrim.json, which scripts/ptrim_gen.py writes with
+the section's cells.
 """
 import argparse
 import json
@@ -28,6 +35,24 @@ T_REF = 27.0
 I_REF = 0.12e-6
 CODES = 64
 MID = 32
+PTRIM_CODES = 64
+PTRIM_NOMINAL = 32
+
+
+def load_ptrim(path=None):
+    """The production trim's section: (Rs / R1, F(code) for codes 0 to 63)."""
+    import pathlib
+    path = path or pathlib.Path(__file__).resolve().parent / "ptrim.json"
+    try:
+        with open(path) as f:
+            data = json.load(f)
+        share = [float(x) for x in data["share"]]
+        sec = float(data["sec_share"])
+    except (OSError, KeyError, TypeError, ValueError, json.JSONDecodeError) as err:
+        raise ModelError(f"cannot read the trim's table {path}: {err}") from err
+    if len(share) != PTRIM_CODES or not 0 < sec < 1:
+        raise ModelError(f"the trim's table {path} is incomplete")
+    return sec, share
 
 
 def thermal_voltage(temp_c):
@@ -350,9 +375,10 @@ class Core:
         self.ota = ota
         self.noise = noise
         self.corner = corner
+        self.ptrim = load_ptrim()
 
-    def solve(self, temp_c, delta, parts=None):
-        """Operating point for an OTA offset delta = V(B) - V(A) in volts.
+    def solve(self, temp_c, delta, parts=None, ptrim=PTRIM_NOMINAL):
+        """Operating point for an OTA offset delta = V(tp) - V(A) in volts, production code ptrim.
 
         delta and the entries of parts may be arrays (one part each): parts holds shifts of the
         pair's VSG (dv1, dv2, volts) and relative errors of the resistors and mirror ratios
@@ -392,11 +418,15 @@ class Core:
                 lo = np.where(above, lo, mid)
             return np.sqrt(lo * hi)
 
+        sec, share = self.ptrim
+        r_hi = r1 * sec * (1.0 - share[ptrim])
+        r_lo = r1 - r_hi
+
         def branch(i1):
             va = vsg1(i1) + i1 * rt
-            vb = va + delta
-            i2 = bisect(lambda i: i * r1 + vsg2(i) - vb, 1e-10, 1e-5)
-            return va, vb, i2
+            vt = va + delta
+            i2 = bisect(lambda i: i * r_lo + vsg2(i) - vt, 1e-10, 1e-5)
+            return va, vt + i2 * r_hi, i2
 
         def excess(i1):
             # I(MP1) k2 against I(MP2): rises with i1 through the P1 side
@@ -413,9 +443,16 @@ class Core:
               "ib": self.mirror.kb(temp_c) * i_mp1, "vg": self.mirror.vg(temp_c)}
         return {k: (float(v) if np.ndim(v) == 0 else v) for k, v in op.items()}
 
-    def vref(self, temp_c, delta=None):
+    def vref(self, temp_c, delta=None, ptrim=PTRIM_NOMINAL):
         delta = self.ota.offset(temp_c) if delta is None else delta
-        return self.solve(temp_c, delta)["vref"]
+        return self.solve(temp_c, delta, ptrim=ptrim)["vref"]
+
+    def trim_code(self, vref_32, temp_c, target=0.600):
+        """The production procedure: the code whose model VREF, scaled to the part's VREF at code
+        32, lies nearest the target. One reading, no iteration."""
+        curve = [self.vref(temp_c, ptrim=c) for c in range(PTRIM_CODES)]
+        scaled = [vref_32 * v / curve[PTRIM_NOMINAL] for v in curve]
+        return min(range(PTRIM_CODES), key=lambda c: abs(scaled[c] - target))
 
     def calibrate(self, temp_c, raw_offset=None, table=None):
         """The search at temp_c: (code, residual in volts)."""
@@ -472,6 +509,29 @@ def box_tc_ppm(temps, vref, vref_27):
 
 # ---------------------------------------------------------------- command line
 
+CORNER_TEMPS = {"tt": 27.0, "ss_cold": 0.0, "ff_hot": 70.0}
+
+
+def ptrim_steps(paths):
+    """The mean step of the production trim at each corner's temperature, as a ratio per code:
+    (VREF(63) / VREF(0)) ** (1 / 63) - 1, at the OTA's offset of the corner."""
+    import pathlib
+    print("* ptrim_steps.spice  The production trim's step at each corner, from the model")
+    print("* Generated by model/drovane.py ptrim-steps from " +
+          " ".join(pathlib.Path(p).name for p in paths) + "; cal's tester reads it.")
+    try:
+        for path in paths:
+            core = Core.load(path)
+            corner = core.corner or pathlib.Path(path).stem
+            temp = CORNER_TEMPS[corner]
+            lo, hi = core.vref(temp, ptrim=0), core.vref(temp, ptrim=PTRIM_CODES - 1)
+            print(f".param pstep_{corner} = {(hi / lo) ** (1 / (PTRIM_CODES - 1)) - 1:.6e}")
+    except (ModelError, KeyError) as err:
+        print(f"model: {err}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Drovane model")
     sub = parser.add_subparsers(dest="command", required=True)
@@ -480,7 +540,12 @@ def main(argv=None):
     table.add_argument("--temp", type=float, default=T_REF)
     vref = sub.add_parser("vref", help="VREF against temperature at mid-scale code")
     vref.add_argument("params")
+    steps = sub.add_parser("ptrim-steps", help="the production trim's step at each corner, "
+                           "as the deck parameters that cal's tester reads")
+    steps.add_argument("params", nargs="+", help="CORNER.json of each corner")
     args = parser.parse_args(argv)
+    if args.command == "ptrim-steps":
+        return ptrim_steps(args.params)
     try:
         core = Core.load(args.params)
         if args.command == "comparator-table":

@@ -28,9 +28,12 @@ def ideal_core(delta_v0=0.12, tap=1.0):
     mirror = dm.Mirror(temps, [1.0] * 8, [1.0] * 8, [0.4] * 8, [0.5] * 8)
     trim = [[(c - dm.MID) * 1e-3 for c in range(dm.CODES)] for _ in range(3)]
     ota = dm.Ota([0, 70], [0.0, 0.0], [0, 27, 70], trim)
-    return dm.Core(ideal_pfet(1.0, 2.0), ideal_pfet(1.0 - delta_v0, 2.0),
+    core = dm.Core(ideal_pfet(1.0, 2.0), ideal_pfet(1.0 - delta_v0, 2.0),
                    dm.Resistor(1e6), dm.Resistor(6e6), dm.Resistor(6e6), dm.Resistor(2e6),
                    dm.Resistor(tap), mirror, ota)
+    # no tapped section: the OTA holds B itself, R1 whole below it
+    core.ptrim = (0.0, [1.0 - c / 63 for c in range(dm.PTRIM_CODES)])
+    return core
 
 
 class Equations(unittest.TestCase):
@@ -51,6 +54,27 @@ class Equations(unittest.TestCase):
         rd = 2.0 * float(dm.thermal_voltage(27.0)) / 0.12e-6
         k = 1 + rd / 6e6
         self.assertAlmostEqual(up / 1e-4, 2e6 * k * (k / 1e6 + 1 / 6e6), delta=0.01)
+
+    def test_trim_tap(self):
+        # a section of 10 % of R1 in equal steps: B sits I_P x R(B to tap) above the tap, which
+        # the OTA holds at A, and VREF rises with every code
+        core = ideal_core()
+        core.ptrim = (0.1, [1.0 - c / 63 for c in range(dm.PTRIM_CODES)])
+        for code in (0, 32, 63):
+            op = core.solve(27.0, 0.0, ptrim=code)
+            r_hi = 1e6 * 0.1 * code / 63
+            self.assertAlmostEqual(op["vb"] - op["va"], op["i2"] * r_hi, delta=1e-9)
+        curve = [core.vref(27.0, 0.0, ptrim=c) for c in range(dm.PTRIM_CODES)]
+        self.assertTrue(all(b > a for a, b in zip(curve, curve[1:])))
+        # a part that reads VREF(45) / VREF(32) low of 0.600 V at code 32 is given code 45
+        self.assertEqual(core.trim_code(0.600 * curve[32] / curve[45], 27.0), 45)
+
+    def test_trim_table_read(self):
+        sec, share = dm.load_ptrim()
+        self.assertEqual(len(share), dm.PTRIM_CODES)
+        self.assertEqual(share[0], 1.0)
+        self.assertEqual(share[63], 0.0)
+        self.assertTrue(0.05 < sec < 0.15)
 
     def test_arrays_match_scalars(self):
         core = ideal_core()

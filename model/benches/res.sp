@@ -4,7 +4,10 @@ Drovane model: core resistors and the half-step tap against temperature
 * ----------------------------------------------------------------------------------------------
 * The strings sit at the core's node voltages (va, vc, vr: parameters), because the kit's
 * res_xhigh_po body moves with its voltage to the substrate.
-Xres a b c vref 0 vref_res
+* R1 from B to C: the trim's section (its reduced view, code 32 on static pins) and the bulk
+Xres a b c r1t vref 0 vref_res
+Xtr  b r1t vdd 0 0 0 0 0 tp vdd 0 ptrim
+Vdd  vdd 0 1.8
 Xtap a ap 0 halfstep
 Va  a    0 {va}
 Vap ap   0 {va - 0.5m}

@@ -8,7 +8,8 @@ Drovane model: the transistors' VREF over temperature at mid-scale code
 * its hysteresis gives a second solution with rdy low, some 0.1 mV off in VREF. Where the
 * operating point misses that state, a 250 us power-up from rest stands in.
 Xfix src vdd vref 0 fixture
-Xdut vdd 0 vref vg vg a b t5 t4 t3 t2 t1 t0 cls cph crst cmp_clk cmp_en q rdy fast pgood adone drovane_analog
+Xdut vdd 0 vref vg vg a b t5 t4 t3 t2 t1 t0 cls cph crst cmp_clk cmp_en q rdy fast pgood adone
++ vdd 0 0 0 0 0 tp drovane_analog
 .param dno = {vdd < 1.7 ? 0.64 : (vdd > 1.9 ? 0.38 : 0.52)}
 .param dnl = {vdd < 1.7 ? 0.65 : (vdd > 1.9 ? 0.41 : 0.55)}
 .param dvg = {vdd < 1.7 ? 1.27 : (vdd > 1.9 ? 1.19 : 1.25)}
