@@ -1,8 +1,8 @@
 * ----------------------------------------------------------------------------------------------
 * bias.spice  NMOS bias of the Drovane OTA
 * ----------------------------------------------------------------------------------------------
-* nb is the diode on ib, the MPb copy of the core current: 0.13 uA at tt, 0.11 at ss_cold and
-* 0.15 at ff_hot (psrr bench's operating point). The OTA's NMOS sources are ratios of it at
+* nb is the diode on ib, the MPb copy of the core current: 0.14 uA at tt, 0.12 at ss_cold and
+* 0.16 at ff_hot (psrr bench's operating point). The OTA's NMOS sources are ratios of it at
 * L = 4 um (tail two halves of 2.15/4, second-stage load 22/4, trim reference three halves in
 * series), in weak to moderate inversion, so they need only 0.1 to 0.15 V.
 .subckt bias nb vss

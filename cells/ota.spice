@@ -14,9 +14,9 @@ XML nL nL vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=15 ad=0.87 as=0.87 pd=6.58 p
 XMR nO nL vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * Second stage
-* The load, 22/4 um on the bias diode, sinks 0.49 uA at tt (0.43 at ss_cold, 0.56 at ff_hot).
+* The load, 22/4 um on the bias diode, sinks 0.52 uA at tt (0.46 at ss_cold, 0.60 at ff_hot).
 * XM2 is 20/4 um, at four times the current density of a 40/2 um device and so nearer that of
-* the load diode XML: the OTA's offset at the reset code is -0.63 mV at tt and -0.79 mV at ff_hot
+* the load diode XML: the OTA's offset at the reset code is -0.53 mV at tt and -0.78 mV at ff_hot
 * (cal, before the search), so that VREF released at that code without a search lies within
 * 0.3 % of its calibrated value. Its gate area, 80 um2, is kept for the search's sake (note "VREF
 * at the reset code missed its calibrated value by 2.4 % at ff_hot").

@@ -5,7 +5,7 @@
 
 * MP1, MP2, MP3 into A, B and vref
 * Their ratio errors reach VREF directly, the largest term of its spread at smaller sizes. Each is
-* 12/60 um (720 um2, sigma(I) 0.22 % a device at 0.28 uA, moderate inversion), three 20 um thirds
+* 12/60 um (720 um2, sigma(I) 0.22 % a device at 0.30 uA, moderate inversion), three 20 um thirds
 * in series because the kit's models stop at L = 20.2 um. Long channels keep the line sensitivity
 * low. Separate instances, wells at vdd.
 XMP1u m1a  vg vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -18,7 +18,7 @@ XMP3u m3a  vg vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=20 ad=3.48 as=3.48 pd=24.58
 XMP3m m3b  vg m3a vdd sky130_fd_pr__pfet_01v8 w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMP3l vref vg m3b vdd sky130_fd_pr__pfet_01v8 w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* MPb, about 0.12 uA into the OTA's bias cell (ib), 5.1/60 um: the ratio 3.4 / 8 of MP1
+* MPb, 0.14 uA at tt into the OTA's bias cell (ib), 5.1/60 um: the ratio 3.4 / 8 of MP1
 XMPbu mba  vg vdd vdd sky130_fd_pr__pfet_01v8 w=5.1 l=20 ad=1.48 as=1.48 pd=10.78 ps=10.78
 XMPbm mbb  vg mba vdd sky130_fd_pr__pfet_01v8 w=5.1 l=20 ad=1.48 as=1.48 pd=10.78 ps=10.78
 XMPbl ib   vg mbb vdd sky130_fd_pr__pfet_01v8 w=5.1 l=20 ad=1.48 as=1.48 pd=10.78 ps=10.78

@@ -8,7 +8,7 @@
 * Unit 10/8 um: dVSG rises most with temperature at L = 8 um and longer (+0.31 mV/K against
 * +0.02 mV/K at 80/2 um, "Core characterisation"), which keeps R3/R1 near 6. K = 2 gives
 * sigma(dVSG) = 5.86 mV um x sqrt(1/160 + 1/1280) um^-1 = 0.49 mV (design review DR5).
-* Each unit carries 0.06 uA of the 0.12 uA in P1 and in P2.
+* Each unit carries about 0.063 uA of the 0.125 uA in P1 and in P2 at tt.
 * Junction areas are those of the layout, 0.29 um of diffusion beyond each gate edge. The layout
 * adds a ring of 24 dummies with gate, source and drain at C, in C's well, which LVS drops.
 .subckt vref_pair a c vss
