@@ -2,7 +2,7 @@
 #   make         build, then the power-up and calibration at typical (one run, no mismatch)
 #   make check   what CI runs: build, the scripts' tests, `signoff run` on each configuration in
 #                signoff/, print signoff/pending; fails on SIGNOFF FAIL or ERROR
-#   make cal-1ms, make cal-3ms, make cal-400k, make model-params, make records
+#   make cal-1ms, make cal-3ms, make cal-400k, make model-params, make records, make trim-records
 #                records too long for CI (see below)
 #   make plots   the datasheet's curves
 #   make logic-bench, make reset-test (Makefile.logic); flow/run.sh runs the OpenROAD flow
@@ -128,6 +128,22 @@ records: model-params
 	done
 	python3 model/records.py report build/records | tee build/records/records.md
 
+# The production trim's records (build/records/trim-*): the procedure of cal's tester on a draw of
+# its own (10 samples a corner, seed 21), TC and VREF over 0 to 70 C at codes 0, 16, 48 and 63 (a
+# trim moves TC), and the start-up at codes 0 and 63 on both ramps. The model's trimmed spread
+# over 10,000 draws is in make records.
+TRIM_JOBS ?= 5
+.PHONY: trim-records
+trim-records: build
+	mkdir -p build/records
+	set -o pipefail; signoff sim signoff/drovane.toml cal --samples 10 --seed 21 -j $(TRIM_JOBS) \
+	  --out build/records/trim-cal 2>&1 | tee build/records/trim-cal.txt
+	set -o pipefail; signoff sim signoff/drovane.toml tc --at pcode=0,16,48,63 -j $(TRIM_JOBS) \
+	  --out build/records/trim-tc 2>&1 | tee build/records/trim-tc.txt
+	set -o pipefail; signoff sim signoff/drovane.toml startup --samples 0 --at tramp=10u,1m \
+	  --at pcode=0,63 -j $(TRIM_JOBS) --out build/records/trim-startup 2>&1 \
+	  | tee build/records/trim-startup.txt
+
 # Plots for the datasheet and the review (generated; committed with their generator). Each
 # generator runs its bench through signoff sim in its own build/plot_*/ folder; plot_model.py
 # reads the nominal model runs of make model-params.
@@ -137,6 +153,7 @@ plots: build
 	python3 scripts/plot_cal.py tt
 	python3 scripts/plot_loop.py -j $(PLOT_JOBS)
 	python3 scripts/plot_psrr.py -j $(PLOT_JOBS)
+	python3 scripts/plot_trim.py -j $(PLOT_JOBS)
 	python3 scripts/plot_noise.py -j $(PLOT_JOBS)
 	python3 scripts/plot_tc.py -j $(PLOT_JOBS)
 	python3 scripts/plot_spread.py -j $(PLOT_JOBS)

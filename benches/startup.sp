@@ -22,7 +22,16 @@ Drovane startup: the self-biased core and bias start and VREF settles, supply ra
 .csparam tmx = {tramp > 100u ? 1u : 0.2u}
 Xfix src vdd vref 0 fixture tr={tramp}
 Xdut vdd 0 vref vg vg a b t5 t4 t3 t2 t1 t0 cls cph crst cmp_clk cmp_en q rdy fast pgood adone
-+ vdd 0 0 0 0 0 tp drovane_analog
++ d5 d4 d3 d2 d1 d0 tp drovane_analog
+* production trim: code pcode on the static pins at the supply's level (32 unless a run sets it)
+.param pcode = 32
+Vpc pc 0 {pcode}
+Bd5 d5 0 V = v(vdd) * (floor((v(pc) + 0.5) / 32) - 2 * floor((v(pc) + 0.5) / 64))
+Bd4 d4 0 V = v(vdd) * (floor((v(pc) + 0.5) / 16) - 2 * floor((v(pc) + 0.5) / 32))
+Bd3 d3 0 V = v(vdd) * (floor((v(pc) + 0.5) / 8) - 2 * floor((v(pc) + 0.5) / 16))
+Bd2 d2 0 V = v(vdd) * (floor((v(pc) + 0.5) / 4) - 2 * floor((v(pc) + 0.5) / 8))
+Bd1 d1 0 V = v(vdd) * (floor((v(pc) + 0.5) / 2) - 2 * floor((v(pc) + 0.5) / 4))
+Bd0 d0 0 V = v(vdd) * (floor(v(pc) + 0.5) - 2 * floor((v(pc) + 0.5) / 2))
 .include midscale.spice
 * The forced sink grows with the pin from 0.5 to 1.5 V: a full 2 uA from a supply of a few mV
 * drove vg below ground and took the simulator down to nanosecond steps for hundreds of us. It

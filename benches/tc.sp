@@ -17,10 +17,26 @@ Drovane tc: calibrate at 27 C with the logic, hold the code on an analog-only co
 Vclk clk 0 pulse(0 {vdd} 1u 20n 20n 0.98u 2u)
 .csparam vddc = {vdd}
 Xfix src vdd vref 0 fixture
-Xcal vdd 0 clk src vdd 0 0 0 0 0 vref done drovane
+Xcal vdd 0 clk src c5 c4 c3 c2 c1 c0 vref done drovane
 Xfix2 src2 vdd2 vref2 0 fixture
 Xdut vdd2 0 vref2 vg vg a b t5 t4 t3 t2 t1 t0 cls cph crst cmp_clk cmp_en q rdy fast pgood adone
-+ vdd2 0 0 0 0 0 tp drovane_analog
++ d5 d4 d3 d2 d1 d0 tp drovane_analog
+* production trim: code pcode on both instances' static pins at their supply's level (32 unless
+* a run sets it, as the trim's records do)
+.param pcode = 32
+Vpc pc 0 {pcode}
+Bc5 c5 0 V = v(vdd) * (floor((v(pc) + 0.5) / 32) - 2 * floor((v(pc) + 0.5) / 64))
+Bc4 c4 0 V = v(vdd) * (floor((v(pc) + 0.5) / 16) - 2 * floor((v(pc) + 0.5) / 32))
+Bc3 c3 0 V = v(vdd) * (floor((v(pc) + 0.5) / 8) - 2 * floor((v(pc) + 0.5) / 16))
+Bc2 c2 0 V = v(vdd) * (floor((v(pc) + 0.5) / 4) - 2 * floor((v(pc) + 0.5) / 8))
+Bc1 c1 0 V = v(vdd) * (floor((v(pc) + 0.5) / 2) - 2 * floor((v(pc) + 0.5) / 4))
+Bc0 c0 0 V = v(vdd) * (floor(v(pc) + 0.5) - 2 * floor((v(pc) + 0.5) / 2))
+Bd5 d5 0 V = v(vdd2) * (floor((v(pc) + 0.5) / 32) - 2 * floor((v(pc) + 0.5) / 64))
+Bd4 d4 0 V = v(vdd2) * (floor((v(pc) + 0.5) / 16) - 2 * floor((v(pc) + 0.5) / 32))
+Bd3 d3 0 V = v(vdd2) * (floor((v(pc) + 0.5) / 8) - 2 * floor((v(pc) + 0.5) / 16))
+Bd2 d2 0 V = v(vdd2) * (floor((v(pc) + 0.5) / 4) - 2 * floor((v(pc) + 0.5) / 8))
+Bd1 d1 0 V = v(vdd2) * (floor((v(pc) + 0.5) / 2) - 2 * floor((v(pc) + 0.5) / 4))
+Bd0 d0 0 V = v(vdd2) * (floor(v(pc) + 0.5) - 2 * floor((v(pc) + 0.5) / 2))
 * the analog copy's logic pins; the code pins are set to the calibrated code below
 Vt5    t5      0 {vdd}
 Vt4    t4      0 0

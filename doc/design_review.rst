@@ -202,3 +202,15 @@ or a figure moves with the corner, *low* otherwise.
      - The detector is reset by every clock level, so a running clock never trips it, however long the wait; its trip lies at 53 to 96 us against a half period of 1.25 us at 400 kHz.
      - ``make cal-400k`` (400 kHz at ss_cold), ``make cal-1ms`` and ``make -j3 cal-3ms`` at every corner, recorded.
      - Met. On the circuit of 786b0bb, whose supply detector fails safe (its comparator's output on the A side, the divider switched at its top): 1 ms ramps at tt, ss_cold, ff_hot codes 32, 33, 33 with 0.576, 0.185, 0.001 mV; 3 ms ramps codes 33, 33, 33 with 0.218, 0.185, 0.001 mV; 400 kHz at ss_cold code 33, 0.184 mV (design runs of 786b0bb, 2026-12-23). The detector of the CI run of ee8b0c8 read good while its comparator lacked headroom: 3 ms at ss_cold then ended on code 48 with 10.76 mV (note "On a 3 ms ramp at ss_cold the search ran at 1.3 V"). On 786b0bb every ff_hot sample of ``cal`` kept its code and its residual within 1 uV of the CI run of e5d6306, whose detector was the older one.
+   * - P2
+     - The tapped R1 and its tree would triple the CPU time of a macro run (``cal`` at tt 46.9 s as landed, 136.7 s with 63 segments and the 126-gate tree), CI some 270 to 355 CPU-minutes against 150.
+     - high
+     - The section (cell ptrim_res, drawn) and the tree (cell ptrim_tap) run whole only in the trim bench; the macro benches include the trim's reduced view (the section as one kit resistor of its resistance, the tap as V(t0) + V(B, t0) F(code) from the segments' lengths), which reads the static code from the pins, so that cal's tester can program a code within the run. The trim bench measures the reduced view's tap against the whole tree's output at every code and corner (row trim_view, at most 20 uV).
+     - ``trim`` at every corner (rows trim_monotonic, trim_range_low, trim_range_high, trim_step, trim_view); CI's CPU time printed by ``.ci/run``.
+     - trim_view 0.81, 3.40 and 0.29 uV at tt, ss_cold and ff_hot; ``cal`` at tt 25 s of CPU alone, as before the trim (design runs of the trim's first cut, 2026-12-23); CI: CIFIG_CPU (CI run).
+   * - P3
+     - The tap moves the operating point and the residual's node: with code 32 at tt VREF was 0.95 % high, B sits mV above the tap, and a residual read as V(B) - V(A) is wrong by that much; a trim moves TC by some 20 ppm/C per 1 %.
+     - high
+     - The residual is read at the OTA's in+ (tp) in ``cal`` and ``brownout``; the offset piece centres code 32 on 0.600 V at tt (``cal`` 0.60001 V); the segments take equal steps of conductance (equal segments would give steps 22 % apart from end to end), sized so that the span at ss_cold and the step at ff_hot both hold, since the PTAT share of VREF, and with it every step, grows 23 % from ss_cold to ff_hot; R3 of 58 units puts TC at code 32 under 100 ppm/C at every corner.
+     - ``trim`` at every corner; ``cal``'s residual and the production row trim_accuracy over the 30 samples a corner; ``tc`` at code 32 (rows tc and tc_stretch) and ``make trim-records`` (TC at codes 0, 16, 48 and 63, start-up at codes 0 and 63).
+     - Range -2.83 / +2.73, -2.60 / +2.50 and -3.19 / +3.08 %, steps 0.0878 to 0.0888, 0.0805 to 0.0816 and 0.0990 to 0.0999 % at tt, ss_cold and ff_hot, monotonic (design runs; the span at ss_cold and the step at ff_hot meet their limits by 0.2 % and 0.06 % of the limit); B 6.2 mV above the tap at tt; TC at code 32 73.8, 97.5, 82.4 ppm/C; at codes 0 to 63 at most 154.7 ppm/C (ss_cold, code 0) and 143.7 (ff_hot, code 63), under 200 (design runs of ``make trim-records``' tc command, 2026-12-23); CI: CIFIG_P3 (CI run).

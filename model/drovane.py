@@ -399,7 +399,8 @@ class Core:
         k3 = float(self.mirror.k3(temp_c)) * rel("k3")
         dv1 = np.asarray(parts.get("dv1", 0.0), dtype=float)
         dv2 = np.asarray(parts.get("dv2", 0.0), dtype=float)
-        shape = np.broadcast(delta, r1, r3a, r3b, r4, rt, k2, k3, dv1, dv2).shape
+        shape = np.broadcast(delta, r1, r3a, r3b, r4, rt, k2, k3, dv1, dv2,
+                             np.asarray(ptrim)).shape
 
         def vsg1(i):
             return self.p1.vsg(i, temp_c) + dv1
@@ -419,7 +420,7 @@ class Core:
             return np.sqrt(lo * hi)
 
         sec, share = self.ptrim
-        r_hi = r1 * sec * (1.0 - share[ptrim])
+        r_hi = r1 * sec * (1.0 - np.asarray(share)[np.asarray(ptrim, dtype=int)])
         r_lo = r1 - r_hi
 
         def branch(i1):

@@ -198,6 +198,46 @@ def tc_record(core, draws):
             "over_100_pct": float(np.mean(tc > 100)) * 100}
 
 
+def ptrim_step(core, temp_c):
+    """The model's mean step of the production trim at temp_c, as cal's tester takes it."""
+    lo = core.vref(temp_c, ptrim=0)
+    hi = core.vref(temp_c, ptrim=dm.PTRIM_CODES - 1)
+    return (hi / lo) ** (1.0 / (dm.PTRIM_CODES - 1)) - 1.0
+
+
+def trim_record(core, draws, temp_c):
+    """The production procedure on each draw at temp_c: calibrate, read VREF at code 32, program
+    the code nearest 0.600 V by the model's step, read VREF again; then TC over 0 to 70 C and
+    VREF's largest error from 0.600 V over 0 to 70 C with both codes held."""
+    parts = parts_of(draws)
+    code, residual = calibrate(core, draws, parts, temp_c)
+    v32 = core.solve(temp_c, residual, parts)["vref"]
+    step = ptrim_step(core, temp_c)
+    pcode = np.clip(np.floor(np.log(0.600 / v32) / np.log(1 + step) + 0.5).astype(int) + 32,
+                    0, dm.PTRIM_CODES - 1)
+    vtrim = core.solve(temp_c, residual, parts, ptrim=pcode)["vref"]
+    err = (vtrim / 0.600 - 1) * 100
+    rows = np.arange(len(code))
+    curves = []
+    for temp in TEMPS + [27]:
+        tables = trim_tables(core, draws, temp)
+        delta = core.ota.offset(temp) + draws["offset"][:, 0] + tables[rows, code]
+        curves.append(core.solve(temp, delta, parts, ptrim=pcode)["vref"])
+    curves = np.array(curves)
+    tc = (curves[:-1].max(axis=0) - curves[:-1].min(axis=0)) / (curves[-1] * 70.0) * 1e6
+    box = np.max(np.abs(curves[:-1] / 0.600 - 1), axis=0) * 100
+    return {"step_pct": step * 100, "code_low": int(pcode.min()), "code_high": int(pcode.max()),
+            "at_code_end": int(np.sum((pcode == 0) | (pcode == dm.PTRIM_CODES - 1))),
+            "untrimmed_sigma_pct": float(np.std(v32) / np.mean(v32)) * 100,
+            "trimmed_mean_v": float(np.mean(vtrim)),
+            "trimmed_sigma_pct": float(np.std(vtrim) / np.mean(vtrim)) * 100,
+            "trimmed_worst_pct": float(np.max(np.abs(err))),
+            "within_01_pct": float(np.mean(np.abs(err) <= 0.1)) * 100,
+            "tc_worst_ppm": float(np.max(tc)), "tc_mean_ppm": float(np.mean(tc)),
+            "tc_over_200_pct": float(np.mean(tc > 200)) * 100,
+            "box_worst_pct": float(np.max(box)), "box_p9973_pct": float(np.percentile(box, 99.73))}
+
+
 def nominal_tc(core):
     code, _ = core.calibrate(27.0)
     curve = [core.solve(t, core.ota.offset(t) + core.ota.trim(t)[code])["vref"] for t in TEMPS]
@@ -280,6 +320,18 @@ def command_report(args):
         lines.append(f"  mean {t['tc_mean_ppm']:.1f}, sigma {t['tc_sigma_ppm']:.1f}, worst "
                      f"{t['tc_worst_ppm']:.1f} ppm/C; over 200: {t['over_200_pct']:.2f} %, over 100:"
                      f" {t['over_100_pct']:.1f} %")
+        r = trim_record(core, draws, temp)
+        lines.append(f"production trim at {temp:g} C (the code from VREF at code 32 and the model's "
+                     f"step, {r['step_pct']:.4f} % a code):")
+        lines.append(f"  untrimmed VREF sigma/mean {r['untrimmed_sigma_pct']:.3f} %; codes "
+                     f"{r['code_low']} to {r['code_high']} ({r['at_code_end']} at an end)")
+        lines.append(f"  trimmed VREF mean {r['trimmed_mean_v']:.5f} V, sigma/mean "
+                     f"{r['trimmed_sigma_pct']:.4f} %, worst {r['trimmed_worst_pct']:.4f} % from "
+                     f"0.600 V, within 0.1 %: {r['within_01_pct']:.2f} %")
+        lines.append(f"  TC with the trimmed code held: mean {r['tc_mean_ppm']:.1f}, worst "
+                     f"{r['tc_worst_ppm']:.1f} ppm/C, over 200: {r['tc_over_200_pct']:.2f} %")
+        lines.append(f"  VREF from 0.600 V over 0 to 70 C, trimmed: worst {r['box_worst_pct']:.3f} %,"
+                     f" 99.73 % of draws within {r['box_p9973_pct']:.3f} %")
         tc_sim, code = nominal_tc(core)
         tc_card, _ = nominal_tc(core.with_resistor_tc(card["tc1"], card["tc2"], card["tnom"]))
         lines.append(f"silicon TC estimate (nominal, code {code} from 27 C): as simulated "

@@ -159,12 +159,15 @@ def write_reduced(path, share_path, lengths):
                               title="The tapped section's share below the selected tap"))
         f.write(f"""* V(f) = F(code): the share of the section's resistance between tap 0 and the tap that the
 * static code on p5 to p0 selects (tap index 63 - code), from the segments' lengths; the code is
-* read from the pins against vdd / 2. Ideal elements: used by the reduced view of the trim and by
+* read from the pins against vdd / 2, and as 0 below a supply of 0.2 V (a threshold at vdd / 2
+* alone flickered about a supply of 0 V and stalled the solver at t = 0). Ideal elements: used by
+* the reduced view of the trim and by
 * the trim block bench, which compares it with the full section and tree.
 .subckt ptrim_share p5 p4 p3 p2 p1 p0 f vdd vss
-Bcode cd vss v = (v(p5, vss) > v(vdd, vss) / 2 ? 32 : 0) + (v(p4, vss) > v(vdd, vss) / 2 ? 16 : 0)
-+ + (v(p3, vss) > v(vdd, vss) / 2 ? 8 : 0) + (v(p2, vss) > v(vdd, vss) / 2 ? 4 : 0)
-+ + (v(p1, vss) > v(vdd, vss) / 2 ? 2 : 0) + (v(p0, vss) > v(vdd, vss) / 2 ? 1 : 0)
+Bth th vss v = max(v(vdd, vss) / 2, 0.1)
+Bcode cd vss v = (v(p5, vss) > v(th, vss) ? 32 : 0) + (v(p4, vss) > v(th, vss) ? 16 : 0)
++ + (v(p3, vss) > v(th, vss) ? 8 : 0) + (v(p2, vss) > v(th, vss) ? 4 : 0)
++ + (v(p1, vss) > v(th, vss) ? 2 : 0) + (v(p0, vss) > v(th, vss) ? 1 : 0)
 Bf f vss v = pwl(v(cd, vss),
 + {points})
 .ends ptrim_share

@@ -6,10 +6,11 @@ a gate-source difference across res_xhigh_po (the PTAT term) and a gate-source v
 term); a current-mode sum sets VREF = R4 (dVSG / R1 + VSG / R3). Its error amplifier's offset is
 calibrated by the macro itself at every power-up (a 6-bit successive-approximation search of a
 current-trim DAC), so that the spread of VREF is set by the core pair, the resistors and the
-mirrors only. It replaces a bipolar bandgap where a supply current under 2 uA and a small area
+mirrors only; a production trim of R1 (six static pins ptrim[5:0], programmed once at test from
+VREF at code 32) then puts every part within 0.1 % of 0.600 V. It replaces a bipolar bandgap where a supply current under 2 uA and a small area
 matter, and it releases VREF without a clock when none comes.
 
-The core pair, its resistors and the OTA's input pair are drawn (Magic scripts in `layout/`), and
+The core pair, its resistors, the trim's tapped section and the OTA's input pair are drawn (Magic scripts in `layout/`), and
 their extracted netlists stand in every bench. The rest is schematic, with junction areas and
 marked wire loads. The logic runs in ngspice through d_cosim with Verilator, has its own
 self-checking bench and reset test, and goes through the stock OpenROAD flow. A Python model
@@ -22,16 +23,16 @@ is `docs/datasheet.md`. What is not met is listed in `signoff/pending`.
  vdd ──┬─────────────┬──────────────┬──────── MPb ─► ib ─► bias (nb) ─► OTA tail, load, trim reference
        MP1           MP2            MP3        start-up copies (all gates at vg; MP 12/60 um)
        │A            │B             │vref ──► LDO EA input + 2 pF   (held at vss until done)
-     ┌─┴──┐       ┌──┴──┐           R4 (21 u)
-    tap   R3a     R1    R3b         │
-     │ap  (61 u) (10 u) (61 u)     vss       P1, P2: pfet_01v8 10/8 um units, gate and drain
-     P1    │      │C     │                   at vss, each in the well of its own source
-    (2 u) vss     P2    vss                  R: res_xhigh_po units of 100 kohm; tap: 0.4 %
-     │           (16 u)                      of R1 in P1's branch (half-step, PTAT)
-    vss           │
-                 vss
- B ─► in+ ┐  in COMPARE: in+ ─► A, in- ─► ap (half a step below A)
- A ─► in- ┴─ OTA: NMOS pair, lvt PMOS load + NMOS trim DAC (tn from the tail's own devices),
+     ┌─┴──┐       ┌──┴──┐           R4 (20 u)
+    tap   R3a   ptrim   R3b         │
+     │ap  (58 u) │  │tp (58 u)     vss       P1, P2: pfet_01v8 10/8 um units, gate and drain
+     P1    │     │ r1t  │                    at vss, each in the well of its own source
+    (2 u) vss    R1     vss                  R: res_xhigh_po units of 100 kohm; tap: 0.4 %
+     │          (9 u)                        of R1 in P1's branch (half-step, PTAT)
+    vss          │C                          ptrim: R1's tapped section (63 segments, 93.6
+                 P2 (16 u) ─ vss             kohm) and offset piece, the tap tp = 63 - code
+ tp ─► in+ ┐ in COMPARE: in+ ─► A, in- ─► ap (half a step below A)    chosen by ptrim[5:0]
+ A  ─► in- ┴─ OTA: NMOS pair, lvt PMOS load + NMOS trim DAC (tn from the tail's own devices),
              PMOS second stage, Miller C floated in COMPARE ─► oout ─┬─[cls]─► vg (held open)
                                                                       └─► StrongARM ─► q
  start-up: senses V(B) - V(C) (P2 conducting); pulls vg down and holds the OTA's second stage
@@ -43,9 +44,12 @@ is `docs/datasheet.md`. What is not met is listed in `signoff/pending`.
    (kit inverters on vdd and vss between the logic's bridges and every analog net)
 ```
 
-Cells (one block a file, `cells/`): vref_pair, vref_res, ota_inpair (drawn), vref_mirror,
-halfstep, startup, ota, trimdac, bias, calsw, comparator, supply_good, clock_detector (leaf cells, listed in
-`signoff/drovane.toml`); vref_core, ota_cal and drovane (parents, included by the benches);
+Cells (one block a file, `cells/`): vref_pair, vref_res, ptrim_res, ota_inpair (drawn), vref_mirror,
+halfstep, startup, ota, trimdac, bias, calsw, comparator, supply_good, clock_detector, ptrim_tap
+(leaf cells, listed in `signoff/drovane.toml`); vref_core, ota_cal and drovane (parents, included
+by the benches); ptrim (the trim's parent, which the trim bench includes) and ptrim_reduced with
+ptrim_share (its reduced view, which the macro benches include; generated with the section and
+the tree by `scripts/ptrim_gen.py`);
 cal_logic (the RTL's d_cosim interface). Logic: `rtl/cal_sar.sv`, wrapper `rtl/cal_cosim.sv`.
 Layouts: `layout/CELL.tcl`, each with its own configuration of kind analog (`signoff/CELL.toml`).
 Benches: `benches/` (one plain deck each, one fixture: the source ramps in 10 us through 1 kohm,
@@ -65,6 +69,20 @@ Without clock edges the clock detector trips some 50 to 100 us after rdy, or aft
 and the logic goes to done at once, without a clock: code 32, loop closed, VREF released. The
 macro then stays at code 32 until the next power-up or re-arm. The OTA's offset at code 32 is
 under 1 mV at every corner, so VREF lies within 0.33 % of its calibrated value there.
+
+## Production trim
+
+Six static pins, ptrim5 to ptrim0 (vdd logic, from the PMIC's fuses), select a tap of R1: the
+OTA's in+ senses tap 63 - code of a section of 63 segments at B's end of R1, so that I_P =
+dVSG / R(tap to C) and each code up raises VREF by 0.08 to 0.10 % (equal steps of conductance).
+Code 32 is the nominal, 0.600 V at tt. At test the part powers up at code 32, VREF is read after
+done, and the code nearest 0.600 V by the model's step at the test's conditions is programmed,
+with no iteration; the part then calibrates its OTA at every power-up as before. `cal` runs this
+procedure within each run (the code as ptrim_code, VREF after it as vref_trimmed_v), and the
+project's row trim_accuracy holds every sample at every corner within 0.1 % of 0.600 V. The
+`trim` bench runs the whole section and tree at every corner (range, step, monotonicity, and the
+macro benches' reduced view against the whole tree); the section's layout has its own
+configuration (`signoff/ptrim_res.toml`), and the tree is not drawn yet (pending).
 
 ## Results
 
@@ -151,7 +169,7 @@ the resistors and the OTA's input pair. The resistor row is out of reach inside 
 one unit for every ratio: the attempts that meet it on the schematic take 1.4 and 1.6 times the
 array's area (note "Core resistor mismatch misses its 0.1 % allotment").
 
-![vref_pair](docs/plots/vref_pair_layout.png) ![vref_res](docs/plots/vref_res_layout.png) ![ota_inpair](docs/plots/ota_inpair_layout.png)
+![vref_pair](docs/plots/vref_pair_layout.png) ![vref_res](docs/plots/vref_res_layout.png) ![ota_inpair](docs/plots/ota_inpair_layout.png) ![ptrim_res](docs/plots/ptrim_res_layout.png)
 
 Records too long for CI (datasheet, section 7.4), the commands of `make cal-1ms`, `make -j3
 cal-3ms` and `make cal-400k` on the circuit of commit 786b0bb (2026-12-23): every corner
@@ -180,7 +198,11 @@ transistors over the same samples 0.45 %). With the code from 27 C held, 2 draws
     make cal-400k # the calibration with a 400 kHz clock at ss_cold
     make model-params   # the model bench at each corner; writes model/params/CORNER.json
     make records  # the model's records: mismatch over 100 samples a corner, yield over 10,000
-                  # draws, TC over mismatch, silicon TC, noise budget (build/records/records.md)
+                  # draws, TC over mismatch, the production trim over the same draws, silicon
+                  # TC, noise budget (build/records/records.md)
+    make trim-records   # the production trim on a draw of its own (cal, 10 samples a corner,
+                  # seed 21), TC at codes 0, 16, 48 and 63, start-up at codes 0 and 63
+    python3 scripts/ptrim_gen.py  # writes the trim's cells and the model's table of the section
     make logic-bench    # the Verilator bench of the logic against the model's comparator
     make reset-test     # the Icarus reset test
     flow/run.sh   # the logic through the stock OpenROAD flow (build/flow/)

@@ -9,16 +9,19 @@ inversion at unequal current density give a gate-source difference across a res_
 resistor (the PTAT term), and the gate-source voltage of the smaller one gives the CTAT term. A
 current-mode sum sets
 
-    VREF = R4 (dVSG / R1 + VSG / R3)
+    VREF = R4 (dVSG / R1(code) + VSG / R3),   R1(code) = R(tap to C)
 
-so that the resistors' own temperature coefficient cancels except through the core current.
+so that the resistors' own temperature coefficient cancels except through the core current. R1
+has a tapped section at its B end: six static pins ptrim[5:0] select the tap that the OTA holds
+at A, a production trim that moves VREF by 0.08 to 0.10 % a code over -2.6 to +2.5 % at least,
+programmed once at test (section 5).
 The error amplifier (OTA) holds the two core branches at the same voltage, and its offset would
 reach VREF times about 2.6. The macro therefore calibrates it by itself at every power-up: a 6-bit
 successive-approximation search of a current-trim DAC in the OTA's first-stage load. The spread
 that remains is set by the core pair, the resistors and the mirror devices, which are sized for
 it.
 
-The core pair, its resistors and the OTA's input pair are drawn in common centroid with dummies,
+The core pair, its resistors, the trim's tapped section and the OTA's input pair are drawn with dummies,
 and their extracted netlists stand in every bench. The other cells are hand-written schematics
 with junction areas and marked wire loads. The calibration logic is synthesisable SystemVerilog.
 
@@ -26,16 +29,16 @@ with junction areas and marked wire loads. The calibration logic is synthesisabl
  vdd ──┬─────────────┬──────────────┬──────── MPb ─► bias (nb) ─► OTA tail, load, trim reference
        MP1           MP2            MP3        start-up copies (all gates at vg; MP 12/60 um)
        │A            │B             │vref ──► LDO EA input + 2 pF   (held at vss until done)
-     ┌─┴──┐       ┌──┴──┐           R4 (21 units)
-    tap   R3a     R1    R3b         │
-     │ap  (61 u) (10 u) (61 u)     vss       P1, P2: pfet_01v8 10/8 um units, gate and drain
-     P1    │      │C     │                   at vss, each in the well of its own source
-    (2 u) vss     P2    vss                  R: res_xhigh_po units of 100 kohm
-     │           (16 u)
-    vss           │
-                 vss
- B ─► in+ ┐  in COMPARE: in+ ─► A, in- ─► ap (half a step below A)
- A ─► in- ┴─ OTA with 6-bit trim DAC ─► oout ─┬─[cls]─► vg (held while open)
+     ┌─┴──┐       ┌──┴──┐           R4 (20 units)
+    tap   R3a   ptrim   R3b         │
+     │ap  (58 u) │  │tp (58 u)     vss       P1, P2: pfet_01v8 10/8 um units, gate and drain
+     P1    │     │ r1t  │                    at vss, each in the well of its own source
+    (2 u) vss    R1     vss                  R: res_xhigh_po units of 100 kohm
+     │          (9 u)                        ptrim: R1's tapped section, 63 segments of 1.36
+    vss          │C                          to 1.64 kohm, and an offset piece; the tap tp
+                 P2 (16 u) ─ vss             (index 63 - code) chosen by ptrim[5:0]
+ tp ─► in+ ┐ in COMPARE: in+ ─► A, in- ─► ap (half a step below A)
+ A  ─► in- ┴─ OTA with 6-bit trim DAC ─► oout ─┬─[cls]─► vg (held while open)
                                               └─► StrongARM comparator ─► q
  clk, cal_en, rdy, q, pgood, tout ─► cal_sar ─► trim[5:0], phases, comparator clock, done
  (tout: the missing-clock detector; pgood: the supply detector)
@@ -43,7 +46,8 @@ with junction areas and marked wire loads. The calibration logic is synthesisabl
 
 ## 2. Pins
 
-The macro has six pins.
+The macro has twelve pins, in this order: vdd vss clk cal_en ptrim5 ptrim4 ptrim3 ptrim2 ptrim1
+ptrim0 vref done.
 
 | pin | direction | level | function |
 |---|---|---|---|
@@ -51,7 +55,8 @@ The macro has six pins.
 | vss | supply | 0 V | ground |
 | clk | input | vdd logic | 400 to 500 kHz calibration clock; the macro gates it off after done and needs none to release VREF |
 | cal_en | input | vdd logic | 1: calibrate at every power-up; 0: run at the mid-scale code |
-| vref | output | about 0.6 V | reference, source impedance R4 (2.1 Mohm): drives gates only |
+| ptrim5 to ptrim0 | input | vdd logic, static | production trim code (from the PMIC's fuses): 32 the nominal, each code up raises VREF by 0.08 to 0.10 %; they drive gates only |
+| vref | output | about 0.6 V | reference, source impedance R4 (2.0 Mohm): drives gates only |
 | done | output | vdd logic | calibration finished, code held, VREF released |
 
 ## 3. Operating conditions
@@ -153,6 +158,31 @@ with cal_en low or high, and when the clock stops within the search. VREF then l
 The macro stays in DONE until the next power-up or re-arm of the start-up, even if the clock
 returns, and the detector draws no current after done. A running clock of 400 to 500 kHz never
 trips it, and the slowest supply ramp that calibrates is given in section 7.4.
+
+The production trim is static: the code on ptrim[5:0] holds from power-up, and the offset
+calibration runs on it as above (the search compares A with the half-step tap and does not see
+the trim). The procedure at test: power up at code 32 and wait for done; read VREF; program
+
+    code = 32 + round(ln(0.600 V / VREF) / ln(1 + s))
+
+where s is the model's step at the test's conditions (0.0887 % a code at tt, 0.0815 % at
+ss_cold, 0.0999 % at ff_hot: `model/drovane.py ptrim-steps`, in `benches/ptrim_steps.spice`),
+with no second reading. `cal` runs this procedure at the end of each run, at the corner's own
+conditions, and reads VREF 60 us after the code is applied. The trim also moves TC, by some 20
+ppm/C per 1 % (section 7.5).
+
+| parameter | condition | min | typ | max | unit | source | run |
+|---|---|---|---|---|---|---|---|
+| VREF at code 32 | OTA at mid-scale, loop closed, nominal | 0.5976 | 0.6002 | 0.6002 | V | extracted | trim |
+| range, code 0 against code 32 | nominal, three corners (limit -2.5) | -3.19 | -2.83 | -2.60 | % | extracted | trim |
+| range, code 63 against code 32 | same (limit 2.5) | 2.50 | 2.73 | 3.08 | % | extracted | trim |
+| step, one code | same (limit 0.1) | 0.0805 | 0.0878 | 0.0999 | % | extracted | trim |
+| VREF after the production trim, against 0.600 V | nominal and 30 samples a corner (limit 0.1) | CIFIG_TRIMMIN | CIFIG_TRIMTYP | CIFIG_TRIMMAX | % | extracted | CI |
+| code programmed | same | CIFIG_CODEMIN | 32 | CIFIG_CODEMAX | | extracted | CI |
+| VREF after the production trim, sigma/mean | 10,000 draws a corner | 0.024 | 0.026 | 0.029 | % | model | records |
+| TC at codes 0, 16, 48, 63 | nominal, code from 27 C held | 71.1 | | 154.7 | ppm/C | extracted | trim records |
+
+![VREF against the production code](plots/trim.png)
 
 ## 6. Typical curves
 
@@ -291,6 +321,40 @@ trip, so done can come before the source reaches 1.6 V, and the times above are 
 The 400 kHz clock stretches the 84 clocks of the calibration to 210 us, and settle to 251.0 us,
 over the 250 us that the specification sets at its 500 kHz clock.
 
+### 7.5 Production trim
+
+The trim records run of `make records` (section 9) fits the mismatch over 30 samples a corner and
+draws 10,000 parts a corner; each part calibrates at the corner's temperature, its VREF at code 32
+gives the code by the model's step, and VREF is computed again with that code and, with both codes
+held, over 0 to 70 C. The model's section is that of `model/ptrim.json` (scripts/ptrim_gen.py).
+
+| figure | tt | ss_cold | ff_hot | unit |
+|---|---|---|---|---|
+| untrimmed VREF sigma/mean | 0.516 | 0.533 | 0.517 | % |
+| codes programmed | 7 to 51 | 4 to 59 | 13 to 55 | |
+| trimmed VREF mean | 0.59999 | 0.59999 | 0.59999 | V |
+| trimmed VREF sigma/mean | 0.0257 | 0.0238 | 0.0291 | % |
+| trimmed VREF, worst from 0.600 V | 0.060 | 0.065 | 0.064 | % |
+| parts within 0.1 % of 0.600 V | 100.00 | 100.00 | 100.00 | % |
+| TC with the trimmed code held, mean and worst | 79.7, 147.5 | 104.2, 211.7 | 90.9, 153.7 | ppm/C |
+| parts over 200 ppm/C | 0.00 | 0.02 | 0.00 | % |
+| VREF from 0.600 V over 0 to 70 C, worst; 99.73 % of parts within | 1.06; 0.89 | 1.44; 1.17 | 0.95; 0.79 | % |
+| silicon TC estimate at code 33 from 27 C, card's coefficients | 117.0 | 87.7 | 152.2 | ppm/C |
+
+Two parts in 10,000 at ss_cold exceed the 200 ppm/C that the architecture sets for every trimmed
+part (pending). VREF over temperature is the trimmed value plus the box: over 0 to 70 C a
+trimmed part lies within 1.44 % of 0.600 V at worst in the model; the line sensitivity over 1.6
+to 1.98 V adds at most 0.011 % (0.028 %/V at ff_hot, section 4). At transistor level (`make
+trim-records`, nominal) TC at codes 0, 16, 48 and 63 is 126.2, 98.2, 78.7 and 100.4 ppm/C at
+tt, 154.7, 123.5, 73.9 and 82.0 at ss_cold, and 95.9, 71.1, 107.1 and 143.7 at ff_hot (73.8,
+97.5 and 82.4 at code 32): TC is least near code 48 at ss_cold and near code 16 at ff_hot, and R3
+of 58 units balances the two at code 32.
+In `make trim-records`, cal on a draw of its own (10 samples a corner, seed 21) programmed codes
+22 to 42 and left every sample within 0.046 % of 0.600 V (worst ff_hot sample 210010). The start-up starts and settles
+at codes 0 and 63 at every corner on the 10 us and 1 ms ramps. The model bench stopped in 1 of
+30 samples at ss_cold and 2 at ff_hot, in its transistor-level operating points (the truth
+deck), and those samples give no draw.
+
 ## 8. Layout
 
 The matched blocks are drawn by Magic scripts from the kit's device generators (`layout/`), in
@@ -300,12 +364,14 @@ the block). The rest of the macro is not drawn.
 | block | contents | area | row on the block | figure |
 |---|---|---|---|---|
 | vref_pair | P1 2 units at the centre, P2 16 around, 24 dummies, wells at A and C | 6,487 um2 | sigma of dVSG at most 0.5 mV | 0.451 mV, met |
-| vref_res | R1, R3a, R3b, R4 as 153 units of 1.41 x 67.7 um interleaved, dummies | 24,756 um2 | sigma/mean of the network's VREF at most 0.1 % | 0.129 %, unmet |
+| vref_res | R1's bulk, R3a, R3b, R4 as 9, 58, 58 and 20 units of 1.41 x 67.7 um interleaved (pattern generated, centroids checked), dummies | CIFIG_RESAREA um2 | sigma/mean of the network's VREF at most 0.1 % | CIFIG_RESMATCH, unmet |
+| ptrim_res | R1's tapped section, 63 segments of 0.88 to 1.075 um and the offset piece of 9.15 um, one row with dummies, each tap a pin | CIFIG_PTAREA um2 | a segment's share of the section within 0.2 % of its design share | CIFIG_PTSHARE, met |
 | ota_inpair | cross-coupled quad with dummies | 906 um2 | sigma of the pair's offset at most 0.8 mV | 0.754 mV, met |
 
-Together the three take 32,149 um2 against the architecture's budget of 0.03 mm2.
+Together they take CIFIG_TOTAREA um2 against the architecture's budget of 0.03 mm2. The trim's tap
+tree (ptrim_tap) is not drawn yet.
 
-![vref_pair](plots/vref_pair_layout.png) ![vref_res](plots/vref_res_layout.png) ![ota_inpair](plots/ota_inpair_layout.png)
+![vref_pair](plots/vref_pair_layout.png) ![vref_res](plots/vref_res_layout.png) ![ota_inpair](plots/ota_inpair_layout.png) ![ptrim_res](plots/ptrim_res_layout.png)
 
 ## 9. Runs
 
@@ -317,6 +383,9 @@ Every figure above names one of these runs.
 | records | `make records` on the design of commit 2aed585: the model bench at the three corners, nominal and over 100 samples each, and `model/records.py report` | 2026-12-22 |
 | plots | `make plots` on the design of commit 2aed585: the benches tc, cal, noise and loop through `signoff sim`, and the plots of this datasheet | 2026-12-22 |
 | psrr plot | the psrr bench at the three corners through `signoff sim` on commit ee8b0c8, whose supply rejection is that of the CI run, and `scripts/plot_psrr.py` | 2026-12-23 |
+| trim | the trim bench at the three corners through `signoff sim` by `scripts/plot_trim.py` (the trim plot), on the design of commit CIFIG_COMMIT | 2026-12-23 |
+| trim records | `make trim-records` on the design of commit CIFIG_COMMIT: cal over 10 samples a corner (seed 21), tc at codes 0, 16, 48 and 63, startup at codes 0 and 63 | 2026-12-23 |
+| records (trim) | `make records RECORD_SAMPLES=30 RECORD_JOBS=6` on the design of commit CIFIG_COMMIT: the model bench at the three corners, nominal and over 30 samples each, and `model/records.py report` (section 7.5) | 2026-12-23 |
 | cal-1ms, cal-3ms, cal-400k | the commands of `make cal-1ms`, `make -j3 cal-3ms` and `make cal-400k` through `signoff sim` on the circuit of commit 786b0bb (run as `make -j5 cal-3ms cal-400k cal-1ms`) | 2026-12-23 |
 
 ## 10. Rows not met
@@ -325,9 +394,11 @@ These rows are listed on the pending list, which CI prints.
 
 | row | limit | best figure | reason |
 |---|---|---|---|
-| TC, stretch | 100 ppm/C | 116.4 ppm/C at ss_cold (91.2 at tt, 68.8 at ff_hot) | the core's curvature at the slow corner |
-| output noise at 1 kHz, stretch | 1 uV/rtHz | 1.35 uV/rtHz at tt (1.38 at ff_hot) | OTA input pair and mirror devices (section 7.3) |
-| resistor network matching, the architecture's allotment | 0.1 % | 0.129 % | out of reach within the area budget after three attempts (note "Core resistor mismatch misses its 0.1 % allotment") |
+| output noise at 1 kHz, stretch | 1 uV/rtHz | CIFIG_NOISEROW | three recorded attempts (note "Output noise misses the 1 uV/rtHz stretch row"): about three quarters is thermal noise of the OTA's pair and load and of MP2 and MP3; the best attempt, 1.05 to 1.08 uV/rtHz, draws 1.808 uA against the 1.8 uA budget |
+| resistor network matching, the architecture's allotment | 0.1 % | CIFIG_RESMATCH | out of reach within the area budget after three attempts (note "Core resistor mismatch misses its 0.1 % allotment") |
+| TC of every trimmed part, the architecture's aim | 200 ppm/C | 2 of 10,000 model draws at ss_cold over, worst 211.7 ppm/C (section 7.5) | a trim moves TC by some 20 ppm/C per 1 %; the untrimmed spread sends some parts to codes where the slow corner's TC is highest |
+| tap tree drawn | a layout, DRC, LVS | not drawn | the tree is simulated from its schematic in the trim bench; its layout comes with the whole macro's |
+| start-up from a charged state | | the tc bench's copy once stayed dead at code 0, 20 C, tt, in a run whose code pins the bench drove wrongly | not seen again with the pins mended; what held vg up is not known (note "The core stayed dead in the tc bench's copy at code 0, 20 C") |
 | settle over mismatch | 250 us in every sample | 257.5 us in ss_cold sample 7 (1 of 30 ss_cold samples over; every nominal run and every tt and ff_hot sample met) | in the earlier draws the start-up re-armed once during the power-up in such samples (section 5; note "The start-up re-armed during power-up in three ss_cold samples"); this sample's waveform was not read; the row is judged at the nominal runs, which meet it |
 
 The logic takes 166 standard cells after routing (131 after synthesis) against the
