@@ -12,7 +12,7 @@ Drovane clock_stop: the clock stops high in the middle of the search, VREF relea
 
 * nominal calibrated VREF at this corner, chosen by its supply (ss_cold 1.6 V, tt 1.8 V, ff_hot
 * 1.98 V): vref_v of the nominal `cal` run at that corner
-.param vnom = {vdd < 1.7 ? 0.59796 : (vdd < 1.9 ? 0.59630 : 0.59315)}
+.param vnom = {vdd < 1.7 ? 0.60131 : (vdd < 1.9 ? 0.60001 : 0.60036)}
 
 * values for the control section
 .csparam vnomc = {vnom}

@@ -35,3 +35,9 @@ compares this tap with the whole tree's output at every code and corner: within 
 
 The code runs up with VREF: the OTA senses tap 63 - code, so code 0 is the longest R(tap to C)
 and the lowest VREF, and code 32 the nominal.
+
+The benches clock_low and clock_stop compare VREF with the nominal calibrated VREF of each corner,
+written into them as numbers. The CI run of 303243d still carried the values of the design before
+the trim (0.59630 V at tt) and printed 0.62 % at tt against a VREF of 0.600009 V; the row (at most
+2 %) was met either way. The numbers are now those of that run's nominal `cal` (0.60001, 0.60131
+and 0.60036 V at tt, ss_cold and ff_hot).
