@@ -17,9 +17,15 @@ Runs named in the table:
   patch no longer applied (remade in 088fdfd).
 - *CI run of e5d6306*: the same on commit e5d6306, 2026-12-23, with the supply detector of
   ee8b0c8: SIGNOFF PASS for drovane; 1906 s and 123 CPU-minutes on another 8-core machine.
-- *CI run*: the same on commit 4ff76a6, 2026-12-23, the final design of this review (the supply
-  detector of 786b0bb): SIGNOFF PASS for drovane, every row passed and the four faults caught;
-  950 s and 60 CPU-minutes. Its figures are the figures in the README.
+- *CI run of 4ff76a6*: the same on commit 4ff76a6, 2026-12-23, the design of R9 to R12 and P1
+  before the production trim (the supply detector of 786b0bb): SIGNOFF PASS for drovane, every
+  row passed and the four faults caught; 950 s and 60 CPU-minutes.
+- *CI run of 303243d*: the same on commit 303243d, 2026-12-23, with the production trim:
+  SIGNOFF PASS for drovane, 33 of 33 rows and the five faults; 1273 s and 76 CPU-minutes; its
+  clock_low and clock_stop compared VREF with the calibrated nominal of the design before the trim.
+- *CI run*: the same on commit f4aaa18, 2026-12-23, the final design (the production trim, P2 and
+  P3): SIGNOFF PASS for drovane (33 of 33 rows, five faults caught), ptrim_res, vref_pair and
+  ota_inpair; 1231 s and 73 CPU-minutes. Its figures are the figures in the README.
 - *CI run of 9822e00*: the same on commit 9822e00, 2026-12-23, with a supply detector that was
   then taken out again: SIGNOFF FAIL on one ff_hot sample of the residual row (1.056 mV).
 - *Design runs*: ``signoff sim signoff/drovane.toml BENCH --corner CORNER`` of the commit named,
@@ -177,40 +183,40 @@ or a figure moves with the corner, *low* otherwise.
      - high
      - The replica referred to vdd, which nL follows; two of the dead-core pull-up's eight gates moved from A to B, so that the supply's coupling reaches both OTA inputs nearly equally; the nulling resistor re-sized (86 um, zero near 50 kHz).
      - ``psrr`` at every corner with the project's rows ``psrr_1k`` (at least 40 dB at 1 kHz) and ``psrr_band`` (at least 20 dB from 1 Hz to 10 MHz); ``startup`` and ``cal``'s settle at every corner and sample.
-     - psrr_1k 66.0, 59.4 and 75.4 dB and psrr_band (least over the band) 33.8 dB at 35 kHz, 30.0 dB at 28 kHz and 34.0 dB at 224 kHz at tt, ss_cold and ff_hot; start-up 1 in every sample; settle 199.4, 207.9 and 192.9 us at the nominal runs (CI run). Over the ss_cold samples settle reaches 257.5 us (sample 7, 1 of 30 over 250 us, on the pending list as settle_samples; 3 of 30 over in the CI run of ee8b0c8, at most 263.8 us).
+     - psrr_1k 64.7, 58.8 and 73.8 dB and psrr_band (least over the band) 33.6 dB at 355 kHz, 30.0 dB at 28 kHz and 33.5 dB at 282 kHz at tt, ss_cold and ff_hot; start-up 1 in every sample; settle 199.1, 207.4 and 192.6 us at the nominal runs, every sample within 210.1 us (CI run). Before the trim one ss_cold sample settled in 257.5 us (CI run of 4ff76a6) and three in up to 263.8 us (CI run of ee8b0c8).
    * - R10
      - Half of the 2.42 uA went to an OTA output stage twice its documented size (XMN2 52/4 um, 1.18 uA), and the start-up took 128 nA against the 48 nA of its comment.
      - medium
      - XMN2 22/4 um (0.49 uA at tt); XM2 20/4 um, nearer the load diode's current density with the gate area of the 40/2 um device kept, which takes the OTA's systematic offset at the reset code under 1 mV (note "VREF at the reset code missed its calibrated value by 2.4 % at ff_hot"); the start-up's current units 0.5/160 um, halving its current with the same ratios (MD2's drain stays at vdd, since every other node it could feed carries a current that sets VREF); comments as measured.
      - ``cal``'s idd_ua with the project's row ``iq_budget`` (at most 1.8 uA at tt); ``loop`` at every corner.
-     - idd_ua 1.671 uA at tt (1.457 and 2.088 uA at ss_cold and ff_hot), iq_budget met; pm_deg 58.5, 63.4 and 53.8 deg (CI run).
+     - idd_ua 1.762 uA at tt (1.535 and 2.227 uA at ss_cold and ff_hot; the trimmed core's R3 and R4 carry 5 % more), iq_budget met; pm_deg 62.3, 67.4 and 57.3 deg (CI run).
    * - R11
      - VREF was never released without clock edges, even with cal_en low: the reset's release and WAIT need the clock.
      - high
      - A missing-clock detector (``clock_detector``: two ramps of a copy of the core current, reset by the clock's two levels, on from rdy to done) whose trip sets a latch in the logic asynchronously: done, code 32, loop closed, until rdy falls. The clk pin reaches the logic and the detector's two reset switches only.
      - ``clock_low`` (clock held low from power-up, cal_en low and high) and ``clock_stop`` (clock stopped high within the search) at every corner, with the project's rows on VREF within 2 % of its calibrated nominal and its peak at most 110 %; the logic bench's and reset test's clock-lost cases; the planted slip on the detector's ramp capacitor.
-     - clock_low: VREF within 0.000, 0.33 and 0.001 % of its calibrated nominal at tt, ss_cold and ff_hot with cal_en 0 and 1 alike, peak at most 100.1 %, the detector tripping 72.8, 90.7 and 55.2 us after rdy; clock_stop: 0.000, 0.33 and 0.001 %, peak at most 100.1 %; logic bench 0 failed checks of 2,109,834, reset test 0 unknown outputs over 751 samples; the planted slip fails clock_low_peak, 252 to 312 % (CI run).
+     - clock_low: VREF within 0.000, 0.33 and 0.46 % of its calibrated nominal at tt, ss_cold and ff_hot with cal_en 0 and 1 alike, peak at most 100.04 %, the detector tripping 70.7, 88.0 and 53.5 us after rdy; clock_stop: 0.000, 0.33 and 0.46 %, peak at most 100.03 %; logic bench 0 failed checks of 2,109,834, reset test 0 unknown outputs over 751 samples; the planted slip fails clock_low_peak, 250 to 308 % (CI run).
    * - R12
      - The logic's outputs were B-sources V = v(vdd) x (bridge output); at tt sample 70001 the solver found a solution at vdd = 8.8 V as done rose, and the run printed no figures.
      - high
      - The output bridge drives only the gates of one kit inverter per output (0.42/8 and 1/8 um, from the macro's vdd and vss); each analog input passes one kit inverter to a bridge of fixed thresholds. No source follows v(vdd) (note "The logic's supply-scaled drivers admitted a solution at 8.8 V").
      - ``signoff sim signoff/drovane.toml cal --corner tt --samples 2 --seed 7`` (sample 70001 of R12; ``--samples 1`` is refused by signoff, which takes 0 or 2 or more); ``cal`` over its 30 samples at every corner, each printing its figures.
-     - Sample 70001 runs whole: code 30, residual 0.214 mV, settle 197.6 us; sample 70002 code 33, 0.121 mV (design run of 786b0bb, 2026-12-23). Every one of the 93 ``cal`` runs printed all its figures, core_ok = 1 (CI run).
+     - Sample 70001 runs whole: code 30, residual 0.214 mV, settle 197.6 us; sample 70002 code 33, 0.121 mV (design run of 786b0bb, 2026-12-23). Every one of the 93 ``cal`` runs printed all its figures, core_ok = 1 (CI run). On the trimmed circuit sample 70001 ends on code 34, 0.563 mV, settle 199.1 us (design run of 303243d, 2026-12-23).
    * - P1
      - A timer from rdy would cut a calibration on a slow ramp short, since the logic waits for supply-good with its clock running (done 224 us after rdy on a 1 ms ramp at tt).
      - high
      - The detector is reset by every clock level, so a running clock never trips it, however long the wait; its trip lies at 53 to 96 us against a half period of 1.25 us at 400 kHz.
      - ``make cal-400k`` (400 kHz at ss_cold), ``make cal-1ms`` and ``make -j3 cal-3ms`` at every corner, recorded.
-     - Met. On the circuit of 786b0bb, whose supply detector fails safe (its comparator's output on the A side, the divider switched at its top): 1 ms ramps at tt, ss_cold, ff_hot codes 32, 33, 33 with 0.576, 0.185, 0.001 mV; 3 ms ramps codes 33, 33, 33 with 0.218, 0.185, 0.001 mV; 400 kHz at ss_cold code 33, 0.184 mV (design runs of 786b0bb, 2026-12-23). The detector of the CI run of ee8b0c8 read good while its comparator lacked headroom: 3 ms at ss_cold then ended on code 48 with 10.76 mV (note "On a 3 ms ramp at ss_cold the search ran at 1.3 V"). On 786b0bb every ff_hot sample of ``cal`` kept its code and its residual within 1 uV of the CI run of e5d6306, whose detector was the older one.
+     - Met. On the circuit of 786b0bb, whose supply detector fails safe (its comparator's output on the A side, the divider switched at its top): 1 ms ramps at tt, ss_cold, ff_hot codes 32, 33, 33 with 0.576, 0.185, 0.001 mV; 3 ms ramps codes 33, 33, 33 with 0.218, 0.185, 0.001 mV; 400 kHz at ss_cold code 33, 0.184 mV (design runs of 786b0bb, 2026-12-23). The detector of the CI run of ee8b0c8 read good while its comparator lacked headroom: 3 ms at ss_cold then ended on code 48 with 10.76 mV (note "On a 3 ms ramp at ss_cold the search ran at 1.3 V"). On 786b0bb every ff_hot sample of ``cal`` kept its code and its residual within 1 uV of the CI run of e5d6306, whose detector was the older one. On the trimmed design (f4aaa18): 1 ms and 3 ms ramps end on code 33 at every corner, at most 0.214 mV; 400 kHz at ss_cold code 33, 0.182 mV (design runs, 2026-12-23).
    * - P2
      - The tapped R1 and its tree would triple the CPU time of a macro run (``cal`` at tt 46.9 s as landed, 136.7 s with 63 segments and the 126-gate tree), CI some 270 to 355 CPU-minutes against 150.
      - high
      - The section (cell ptrim_res, drawn) and the tree (cell ptrim_tap) run whole only in the trim bench; the macro benches include the trim's reduced view (the section as one kit resistor of its resistance, the tap as V(t0) + V(B, t0) F(code) from the segments' lengths), which reads the static code from the pins, so that cal's tester can program a code within the run. The trim bench measures the reduced view's tap against the whole tree's output at every code and corner (row trim_view, at most 20 uV).
      - ``trim`` at every corner (rows trim_monotonic, trim_range_low, trim_range_high, trim_step, trim_view); CI's CPU time printed by ``.ci/run``.
-     - trim_view 0.81, 3.40 and 0.29 uV at tt, ss_cold and ff_hot; ``cal`` at tt 25 s of CPU alone, as before the trim (design runs of the trim's first cut, 2026-12-23); CI: CIFIG_CPU (CI run).
+     - trim_view 0.81, 3.40 and 0.29 uV at tt, ss_cold and ff_hot; ``cal`` at tt 25 s of CPU alone, as before the trim (design runs of the trim's first cut, 2026-12-23); CI: 1231 s and 73 CPU-minutes on an 8-core machine, four simulations at once (CI run).
    * - P3
      - The tap moves the operating point and the residual's node: with code 32 at tt VREF was 0.95 % high, B sits mV above the tap, and a residual read as V(B) - V(A) is wrong by that much; a trim moves TC by some 20 ppm/C per 1 %.
      - high
      - The residual is read at the OTA's in+ (tp) in ``cal`` and ``brownout``; the offset piece centres code 32 on 0.600 V at tt (``cal`` 0.60001 V); the segments take equal steps of conductance (equal segments would give steps 22 % apart from end to end), sized so that the span at ss_cold and the step at ff_hot both hold, since the PTAT share of VREF, and with it every step, grows 23 % from ss_cold to ff_hot; R3 of 58 units puts TC at code 32 under 100 ppm/C at every corner.
      - ``trim`` at every corner; ``cal``'s residual and the production row trim_accuracy over the 30 samples a corner; ``tc`` at code 32 (rows tc and tc_stretch) and ``make trim-records`` (TC at codes 0, 16, 48 and 63, start-up at codes 0 and 63).
-     - Range -2.83 / +2.73, -2.60 / +2.50 and -3.19 / +3.08 %, steps 0.0878 to 0.0888, 0.0805 to 0.0816 and 0.0990 to 0.0999 % at tt, ss_cold and ff_hot, monotonic (design runs; the span at ss_cold and the step at ff_hot meet their limits by 0.2 % and 0.06 % of the limit); B 6.2 mV above the tap at tt; TC at code 32 73.8, 97.5, 82.4 ppm/C; at codes 0 to 63 at most 154.7 ppm/C (ss_cold, code 0) and 143.7 (ff_hot, code 63), under 200 (design runs of ``make trim-records``' tc command, 2026-12-23); CI: CIFIG_P3 (CI run).
+     - Range -2.83 / +2.73, -2.60 / +2.50 and -3.19 / +3.08 %, steps 0.0878 to 0.0888, 0.0805 to 0.0816 and 0.0990 to 0.0999 % at tt, ss_cold and ff_hot, monotonic (design runs; the span at ss_cold and the step at ff_hot meet their limits by 0.2 % and 0.06 % of the limit); B 6.2 mV above the tap at tt; TC at code 32 73.8, 97.5, 82.4 ppm/C; at codes 0 to 63 at most 154.7 ppm/C (ss_cold, code 0) and 143.7 (ff_hot, code 63), under 200 (design runs of ``make trim-records``' tc command, 2026-12-23); CI: the same range, step and monotonicity at every corner; residual at tp at most 0.662, 0.489 and 0.867 mV; VREF after the trim within 0.042, 0.039 and 0.054 % of 0.600 V over the nominal run and 30 samples a corner, codes 15 to 42; TC 73.8, 97.5 and 82.4 ppm/C (CI run).

@@ -86,68 +86,74 @@ configuration (`signoff/ptrim_res.toml`), and the tree is not drawn yet (pending
 
 ## Results
 
-Run: `bash .ci/run` on a clean clone of commit 4ff76a6 with an empty HOME (2026-12-23, the *CI
-run*): every row of signoff/drovane.toml passed (27 of 27) and the planted faults were caught (4
-of 4, and the LVS fault of ota_inpair); SIGNOFF PASS for drovane, vref_pair and ota_inpair,
-SIGNOFF OPEN for vref_res; 950 s of wall time and 60 CPU-minutes, on an 8-core machine with four
-simulations at once. The CI run of e5d6306 (the same benches, with the supply
-detector that 786b0bb replaced) passed in 1906 s and 123 CPU-minutes on another 8-core machine, and the CI run of c55bcdd with eight simulations at once in 1825 s and 190
-CPU-minutes (for its first eleven minutes a `signoff sim` of `cal` at tt ran beside it). Earlier CI
-runs (ee8b0c8, c747da9) passed with SIGNOFF PASS for drovane in 478 and 487 CPU-minutes. The three
-drawn blocks are extracted in every bench; the other cells are schematics with junction areas
-and marked wire loads. Nominal runs per corner; "30 samples" are signoff's fixed-seed mismatch
-runs. Figures from each run's log.
+Run: `bash .ci/run` on a clean clone of commit f4aaa18 with an empty HOME (2026-12-23, the *CI
+run*): every row of signoff/drovane.toml passed (33 of 33, with the production trim's six) and
+the planted faults were caught (5 of 5, and the LVS fault of ota_inpair); SIGNOFF PASS for
+drovane, vref_pair, ota_inpair and ptrim_res, SIGNOFF OPEN for vref_res; 1231 s of wall time and
+73 CPU-minutes, on an 8-core machine with four simulations at once (for some two minutes a
+`signoff sim` of `cal` with two samples ran beside it). The CI run of 303243d, the
+same but for the nominal VREF that clock_low and clock_stop compare with (the design before the
+trim's), gave the same figures but for those two benches' VREF error. The CI run of 4ff76a6, the
+design before the trim, passed in 950 s and 60 CPU-minutes, and the CI run of e5d6306 in 1906 s
+and 123 CPU-minutes on another 8-core machine. The four drawn blocks are extracted in every
+bench that runs them (the trim's section in the trim bench; the macro benches run the trim's
+reduced view); the other cells are schematics with junction areas and marked wire loads. Nominal
+runs per corner; "30 samples" are signoff's fixed-seed mismatch runs. Figures from each run's
+log.
 
 | row (limit) | tt | ss_cold | ff_hot | met |
 |---|---|---|---|---|
-| VREF after calibration, nominal (about 0.6 V) | 0.5963 V | 0.5980 V | 0.5931 V | - |
-| code reached by the search, nominal | 32 | 33 | 32 | - |
-| offset before calibration, nominal (printed) | -0.63 mV | +0.08 mV | -0.78 mV | - |
-| residual offset, nominal; worst of 30 samples (at most 1 mV, every sample) | 0.577 mV; 0.596 | 0.182 mV; 0.681 | 0.941 mV; 0.945 | yes |
-| VREF spread, 30 samples at tt (sigma/mean at most 0.833 %) | 0.470 % | - | - | yes |
-| settle from the source at 1.6 V, done and VREF within 1 % (at most 250 us, nominal); samples, printed | 199.4 us; 196.9 to 200.1 | 207.9 us; 206.9 to 257.5 | 192.9 us; 192.3 to 193.7 | yes at nominal; 1 sample at ss_cold over, pending |
-| supply current after done, clock stopped (at most 4 uA at tt; the project's budget at most 1.8 uA at tt) | 1.671 uA | 1.457 uA | 2.088 uA | yes |
-| VREF's peak before done (project's row, at most 110 %, every sample) | 6.3 % | 3.8 % | 9.2 % | yes |
-| brown-out to 0.8 V: recalibrates, residual, peak from the dip (project's rows); VREF from done's fall to the second done (printed: the dip's decay at done's fall, then under 6.2 % at tt, waveform read) | 1, 0.577 mV, 99.99 %; 37.9 % | 1, 0.184 mV, 99.98 %; 21.6 % | 1, 0.941 mV, 100.00 %; 49.5 % | yes |
-| supply rejection at 1 kHz, closed loop, mid-scale (project's row, at least 40 dB) | 66.0 dB | 59.4 dB | 75.4 dB | yes |
-| least supply rejection, 1 Hz to 10 MHz (project's row, at least 20 dB), and its frequency | 33.8 dB, 35 kHz | 30.0 dB, 28 kHz | 34.0 dB, 224 kHz | yes |
-| clock held low from power-up, cal_en 0 and 1: VREF against its calibrated nominal (project's row, at most 2 %); peak (at most 110 %); detector trip after rdy (printed) | 0.000 %; 100.0 %; 72.8 us | 0.33 %; 100.0 %; 90.7 us | 0.001 %; 100.1 %; 55.2 us | yes |
-| clock stopped high in the search: VREF against its calibrated nominal (at most 2 %); peak (at most 110 %) | 0.000 %; 100.0 % | 0.33 %; 100.0 % | 0.001 %; 100.1 % | yes |
-| TC, box 0 to 70 C, code from 27 C held (at most 200; stretch 100 ppm/C) | 91.2 | 116.4 | 68.8 | yes; stretch no at ss_cold |
-| line sensitivity 1.6 to 1.98 V, mid-scale code (at most 3 %/V) | 0.004 %/V | 0.007 %/V | 0.028 %/V | yes |
-| loop phase margin (at least 45 deg) | 58.5 deg | 63.4 deg | 53.8 deg | yes |
-| loop gain margin, DC gain (positive: negative feedback) | 23.8 dB, 79.7 dB | 22.9 dB, 79.0 dB | 25.4 dB, 76.1 dB | - |
+| VREF after calibration, nominal (about 0.6 V) | 0.6000 V | 0.6013 V | 0.6004 V | - |
+| code reached by the search, nominal | 32 | 33 | 33 | - |
+| offset before calibration, nominal (printed) | -0.53 mV | -0.05 mV | -0.78 mV | - |
+| residual offset, nominal; worst of 30 samples (at most 1 mV, every sample) | 0.581 mV; 0.662 | 0.180 mV; 0.489 | 0.008 mV; 0.867 | yes |
+| VREF spread, 30 samples at tt (sigma/mean at most 0.833 %) | 0.521 % | - | - | yes |
+| settle from the source at 1.6 V, done and VREF within 1 % (at most 250 us, nominal); samples, printed | 199.1 us; 196.5 to 199.8 | 207.4 us; 204.8 to 210.1 | 192.6 us; 192.0 to 193.4 | yes, every sample too |
+| supply current after done, clock stopped (at most 4 uA at tt; the project's budget at most 1.8 uA at tt) | 1.762 uA | 1.535 uA | 2.227 uA | yes |
+| VREF's peak before done (project's row, at most 110 %, every sample) | 6.3 % | 3.8 % | 9.1 % | yes |
+| brown-out to 0.8 V: recalibrates, residual, peak from the dip (project's rows); VREF from done's fall to the second done (printed: the dip's decay at done's fall, then under 6.2 % at tt, waveform read) | 1, 0.580 mV, 100.00 %; 38.9 % | 1, 0.182 mV, 99.98 %; 22.1 % | 1, 0.008 mV, 100.00 %; 52.6 % | yes |
+| supply rejection at 1 kHz, closed loop, mid-scale (project's row, at least 40 dB) | 64.7 dB | 58.8 dB | 73.8 dB | yes |
+| least supply rejection, 1 Hz to 10 MHz (project's row, at least 20 dB), and its frequency | 33.6 dB, 355 kHz | 30.0 dB, 28 kHz | 33.5 dB, 282 kHz | yes |
+| clock held low from power-up, cal_en 0 and 1: VREF against its calibrated nominal (project's row, at most 2 %); peak (at most 110 %); detector trip after rdy (printed) | 0.000 %; 100.0 %; 70.7 us | 0.33 %; 100.0 %; 88.0 us | 0.46 %; 100.0 %; 53.5 us | yes |
+| clock stopped high in the search: VREF against its calibrated nominal (at most 2 %); peak (at most 110 %) | 0.000 %; 100.0 % | 0.33 %; 100.0 % | 0.46 %; 100.0 % | yes |
+| TC, box 0 to 70 C, code from 27 C held (at most 200; stretch 100 ppm/C) | 73.8 | 97.5 | 82.4 | yes, stretch too |
+| line sensitivity 1.6 to 1.98 V, mid-scale code (at most 3 %/V) | 0.003 %/V | 0.008 %/V | 0.025 %/V | yes |
+| loop phase margin (at least 45 deg) | 62.3 deg | 67.4 deg | 57.3 deg | yes |
+| loop gain margin, DC gain (positive: negative feedback) | 22.6 dB, 79.4 dB | 21.7 dB, 78.7 dB | 24.5 dB, 76.3 dB | - |
 | start-up, 10 us and 1 ms ramps, 10 samples each (1 every sample) | 1 | 1 | 1 | yes |
+| production trim, whole section and tree: VREF at code 0 and 63 against code 32 (project's rows, at most -2.5 % and at least +2.5 %); largest step (at most 0.1 %); monotonic | -2.83, +2.73 %; 0.0888 %; 1 | -2.60, +2.50 %; 0.0816 %; 1 | -3.19, +3.08 %; 0.0999 %; 1 | yes |
+| production trim: the reduced view's tap against the whole tree (project's row, at most 20 uV) | 0.81 uV | 3.40 uV | 0.29 uV | yes |
+| production trim in `cal`: VREF after the trim against 0.600 V, nominal; worst of 30 samples (project's row, at most 0.1 %); codes programmed | 0.001 %; 0.042 %; 15 to 40 | 0.026 %; 0.039 %; 15 to 42 | 0.040 %; 0.054 %; 25 to 42 | yes |
 | start from the false state of the plan's second review (project's row) | 1 | 1 | 1 | yes |
-| output noise at 1 kHz (stretch: at most 1 uV/rtHz) | 1.35 | 1.37 | 1.38 | stretch no |
-| model VREF against the transistors, worst over 0 to 70 C (at most 1.5 mV) | 0.044 mV | 0.072 mV | 0.037 mV | yes |
+| output noise at 1 kHz (stretch: at most 1 uV/rtHz) | 1.32 | 1.34 | 1.35 | stretch no |
+| model VREF against the transistors, worst over 0 to 70 C (at most 1.5 mV) | 0.086 mV | 0.061 mV | 0.086 mV | yes |
 | logic bench, failed checks of 2,109,834 (at most 0) | 0 | - | - | yes |
 | reset test, unknown outputs over 751 samples (at most 0) | 0 | - | - | yes |
 | flow: routing violations; worst setup and hold slack over ss 100 C 1.60 V and ff -40 C 1.95 V with a 5 % derate | 0; 596.78 ns, 0.169 ns | - | - | yes |
 
-Every `cal` run (93) printed core_ok = 1 and all its figures after done; the search reached 9,
+Every `cal` run (93) printed core_ok = 1 and all its figures after done; the search reached 7,
 9 and 7 distinct codes over the samples at tt, ss_cold and ff_hot. The planted faults: the
-output-side Miller plate switch on the wrong phase fails the loop's phase margin (-65.9 to -59.4
-deg), the start-up's sense device with its drain on C moves VREF 23.5 to 25.4 mV away from the
-model, the search that ends one bit early fails the logic bench (96,885 failed checks), and the
+output-side Miller plate switch on the wrong phase fails the loop's phase margin (-64.5 to -57.4
+deg), the start-up's sense device with its drain on C moves VREF 23.4 to 25.2 mV away from the
+model, the search that ends one bit early fails the logic bench (97,002 failed checks), the tap
+tree's code bits reversed fail the trim's monotonicity at every corner, and the
 input quad's lower row wired like its upper row fails LVS, and the clock detector's ramp
-capacitor drawn a tenth of its width fails the peak row with the clock held low (252 to 312 %),
+capacitor drawn a tenth of its width fails the peak row with the clock held low (250 to 308 %),
 figures of the CI run. `tc`
 powers up the analog copy at each temperature with the calibrated code held; `line` reads VREF
 after rests long enough for it to settle after the supply's ramp (waveforms read at tt).
 
-In one of the 30 ss_cold samples (7) VREF settled 257.5 us after the source passed 1.6 V. In
-the earlier draws three such samples showed the start-up re-arming once during the power-up,
-after the loop's first overshoot on vg, and the logic starting again (note "The start-up re-armed
-during power-up in three ss_cold samples"); this sample's waveform was not read. The settle row
-is judged at the nominal run, which meets it; the samples' figure is on the pending list. The
-trim DAC's unit groups are now one instance each (note "The benches saved every device current"),
-so every sample draws other mismatch than in the earlier CI runs.
+Every sample of every corner settled within 210.1 us (ss_cold sample 27). In the CI run of
+4ff76a6, before the trim, one ss_cold sample (7) settled in 257.5 us, where the start-up re-armed
+once during the power-up after the loop's first overshoot (note "The start-up re-armed during
+power-up in three ss_cold samples"); with the trim's extra devices every sample draws other
+mismatch, so this run does not show whether that case is gone or only not drawn.
 
 The sample `signoff sim signoff/drovane.toml cal --corner tt --samples 2 --seed 7` of the
-earlier review (sample 70001) runs whole on this circuit: code 30, residual 0.214 mV, settle
-197.6 us (sample 70002: code 33, 0.121 mV; run on 786b0bb, the circuit of the CI run,
-2026-12-23). signoff takes 0 or 2 or more samples, so `--samples 1` is refused.
+earlier review (sample 70001) ran whole on the circuit before the trim: code 30, residual 0.214
+mV, settle 197.6 us (sample 70002: code 33, 0.121 mV; run on 786b0bb, 2026-12-23). On the trimmed circuit (commit
+303243d, 2026-12-23) sample 70001 ends on code 34 with 0.563 mV, settles in 199.1 us, and its
+production trim programs code 30, 0.013 % from 0.600 V (sample 70002: code 32, 0.088 mV). signoff takes 0 or 2 or more samples, so `--samples 1` is refused.
 
 The search reaches the best code of a sweep of every code in the same sample, or its neighbour,
 in every sample at every corner (note "Search against the best code"). The power-up and search at
@@ -161,11 +167,12 @@ row on the block alone):
 | block | area | row on the block | figure | configuration |
 |---|---|---|---|---|
 | vref_pair | 6,487 um2 | sigma of dVSG, 30 samples at tt, at most 0.5 mV | 0.451 mV, met | signoff/vref_pair.toml |
-| vref_res | 24,756 um2 | sigma/mean of the network's VREF, 30 samples at tt, at most 0.1 % | 0.129 %, unmet, pending (out of reach within the area budget) | signoff/vref_res.toml |
+| vref_res | 23,706 um2 | sigma/mean of the network's VREF, 30 samples at tt, at most 0.1 % | 0.170 %, unmet, pending (out of reach within the area budget; 0.130 % over 300 samples) | signoff/vref_res.toml |
 | ota_inpair | 906 um2 | sigma of the pair's offset, 30 samples at tt, at most 0.8 mV | 0.754 mV, met | signoff/ota_inpair.toml |
+| ptrim_res | 1,285 um2 | a segment's share of the section against its design share, at most 0.2 % | 0.017 %, met | signoff/ptrim_res.toml |
 
-Together the three take 32,149 um2, 7 % over the architecture's budget of 0.03 mm2 for the pair,
-the resistors and the OTA's input pair. The resistor row is out of reach inside that budget with
+Together the four take 32,383 um2, 8 % over the architecture's budget of 0.03 mm2 for the pair,
+the resistors and the OTA's input pair; the trim's tap tree is not drawn yet. The resistor row is out of reach inside that budget with
 one unit for every ratio: the attempts that meet it on the schematic take 1.4 and 1.6 times the
 array's area (note "Core resistor mismatch misses its 0.1 % allotment").
 
@@ -178,13 +185,18 @@ calibrates on a 1 ms and a 3 ms supply ramp (residual at most 0.576 mV, tt on 1 
 comparator lacks headroom or the core is not up it reports a bad supply (note "On a 3 ms ramp at
 ss_cold the search ran at 1.3 V"). Slower ramps were not run.
 
-The model's records (`make records`, 2026-12-22, on the design of 2aed585, not repeated since)
-are in the datasheet, section 7. Over 10,000
-draws a corner from the mismatch fitted over 100 samples, the residual stays within 1 mV in all
-but one draw at ff_hot (worst 1.09 mV), and VREF spreads by 0.50 % at tt (3 sigma 1.5 %; the
-transistors over the same samples 0.45 %). With the code from 27 C held, 2 draws in 10,000 exceed
-200 ppm/C at ss_cold. The silicon TC estimate with the kit card's resistor coefficients is 95.8,
-70.2 and 121.5 ppm/C at tt, ss_cold and ff_hot.
+The model's records of the trimmed design (`make records RECORD_SAMPLES=30`, on commit 303243d,
+2026-12-23; datasheet, section 7.5): over 10,000 draws a corner from the mismatch fitted over 30
+samples, the production trim leaves VREF within 0.065 % of 0.600 V in every draw (sigma 0.024 to
+0.029 %, from 0.52 to 0.53 % untrimmed); with the trimmed code held TC is at most 147.5, 211.7 and
+153.7 ppm/C at tt, ss_cold and ff_hot, 2 draws in 10,000 over 200 at ss_cold (pending); a trimmed
+part lies within 1.44 % of 0.600 V over 0 to 70 C. The silicon TC estimate with the kit card's
+resistor coefficients is 117.0, 87.7 and 152.2 ppm/C at tt, ss_cold and ff_hot (73.8, 97.5 and
+82.4 as simulated, CI run). `make trim-records` (same commit): cal on a draw of its own (10
+samples a corner, seed 21) programs codes 22 to 42 and leaves every sample within 0.046 % of
+0.600 V; TC at codes 0 to 63 is at most 154.7 ppm/C (ss_cold, code 0); the start-up starts at
+codes 0 and 63 at every corner on both ramps. The earlier records of sections 7.1 to 7.3 are of
+the design of 2aed585.
 
 ## Commands
 
@@ -221,14 +233,15 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on
 CI (`.ci/run`) installs what it uses and runs `make check`, and prints its wall time and its CPU
 time (user plus system of every process it ran). `make check` runs at most four simulations at
 once (`SIGNOFF_JOBS`, the machine's cores if fewer). In the CI run above, on an 8-core machine:
-950 s of wall time and 3,629 s of CPU (60 CPU-minutes), against an aim of 150
-CPU-minutes so that the check fits 120 minutes on a 2-core machine: met. The same work less the
-supply detector's change took 1906 s and 7,432 s (123 CPU-minutes) in the CI run of e5d6306 on
-another 8-core machine, and with eight simulations at once the CI run of c55bcdd
-printed 190 CPU-minutes (1825 s, with a `signoff sim` of `cal` beside it for eleven minutes; the
-runs of 62ecb6c and e6f4d75, without it, 181 and 167), since on that machine one `cal` run took
-32 s of CPU alone, 36 s with two at once, 54 s with four and 74 s with eight (note "CI took 478
-CPU-minutes against its aim of 150"). A run on a 2-core machine was not made.
+1231 s of wall time and 4,389 s of CPU (73 CPU-minutes), against an aim of 150 CPU-minutes
+so that the check fits 120 minutes on a 2-core machine: met. The production trim adds its trim
+bench (the whole section and tree, 64 operating points a corner), its planted slip on the same
+bench, and 60 us to each `cal` run; the macro benches run its reduced view, and a nominal `cal`
+at tt takes 25 s of CPU alone, as before the trim. The CI run of 303243d took 1273 s and 76
+CPU-minutes; the design before the trim took 950 s and 60 CPU-minutes (CI run of 4ff76a6), and
+1906 s and 123 CPU-minutes on another 8-core machine (CI run of e5d6306), where one `cal` run
+took 32 s of CPU alone and 54 s with four at once (note "CI took 478 CPU-minutes against its aim
+of 150"). A run on a 2-core machine was not made.
 
 ## Documents
 

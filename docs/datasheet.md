@@ -89,30 +89,30 @@ named in section 9.
 
 | parameter | condition | min | typ | max | unit | source | run |
 |---|---|---|---|---|---|---|---|
-| VREF after calibration | nominal, three corners | 0.5931 | 0.5963 | 0.5980 | V | extracted | CI |
-| VREF spread, sigma/mean | 30 samples at tt (limit 0.833) | | 0.470 | | % | extracted | CI |
-| VREF spread, sigma/mean | 10,000 draws a corner, design of 2aed585 | 0.497 | 0.502 | 0.506 | % | model | records |
-| residual OTA offset after calibration, magnitude | nominal and 30 samples a corner (limit 1 mV) | 0.0002 | 0.577 | 0.945 | mV | extracted | CI |
-| OTA offset before calibration | nominal | -0.78 | -0.63 | +0.08 | mV | extracted | CI |
-| OTA offset before calibration | 30 samples a corner | -7.90 | | +14.67 | mV | extracted | CI |
-| trim step, input-referred | nominal, at the corner's temperature, design of 2aed585 | 0.72 | 0.82 | 0.97 | mV | model | records |
-| temperature coefficient, box, 0 to 70 C | code from 27 C held (limit 200) | 68.8 | 91.2 | 116.4 | ppm/C | extracted | CI |
-| temperature coefficient, silicon estimate | code from 27 C held, kit card's res_xhigh_po coefficients, design of 2aed585 | 70.2 | 95.8 | 121.5 | ppm/C | model | records |
-| line sensitivity, 1.6 to 1.98 V | mid-scale code (limit 3) | 0.004 | 0.004 | 0.028 | %/V | extracted | CI |
-| VREF within 1 % and done, from the supply source at 1.6 V | 10 us ramp, nominal (limit 250) | 192.9 | 199.4 | 207.9 | us | extracted | CI |
-| VREF within 1 % and done, from the supply source at 1.6 V | 10 us ramp, 30 samples a corner | 192.3 | | 257.5 | us | extracted | CI |
-| supply current after done, clock stopped | nominal and 30 samples a corner (limit 4 at tt; the project's budget 1.8 at tt) | 1.43 | 1.67 | 2.19 | uA | extracted | CI |
-| VREF's peak before done, against its final value | power-up, nominal and 30 samples a corner (limit 110) | 3.7 | 6.3 | 9.2 | % | extracted | CI |
-| supply rejection, source through 1 kohm to VREF | 1 kHz, closed loop, mid-scale code (limit 40) | 59.3 | 65.0 | 75.2 | dB | extracted | CI |
-| supply rejection, least over 1 Hz to 10 MHz | at 28 kHz, 35 kHz and 224 kHz at ss_cold, tt, ff_hot (limit 20) | 29.8 | 33.6 | 34.1 | dB | extracted | CI |
-| VREF without a clock, against its calibrated nominal | clock held low from power-up or stopped high in the search, cal_en 0 and 1 (limit 2) | 0.000 | 0.000 | 0.33 | % | extracted | CI |
-| VREF's peak without a clock, against its final value | same (limit 110) | 100.0 | 100.0 | 100.1 | % | extracted | CI |
-| missing-clock trip after rdy | clock held low from power-up | 55.1 | 72.6 | 91.0 | us | extracted | CI |
-| loop phase margin | VREF loaded (limit 45) | 53.5 | 58.2 | 63.1 | deg | extracted | CI |
-| loop gain margin | | 23.2 | 23.9 | 25.5 | dB | extracted | CI |
-| loop gain at DC | | 76.1 | 79.7 | 79.7 | dB | extracted | CI |
-| output noise density | 1 kHz (stretch 1) | 1.35 | 1.35 | 1.38 | uV/rtHz | extracted | CI |
-| model VREF against the transistors, worst | 0 to 70 C, mid-scale code, nominal (limit 1.5) | 0.037 | 0.044 | 0.072 | mV | model and extracted | CI |
+| VREF after calibration | nominal, three corners | 0.6000 | 0.6000 | 0.6013 | V | extracted | CI |
+| VREF spread, sigma/mean | 30 samples at tt (limit 0.833) |  | 0.521 |  | % | extracted | CI |
+| VREF spread, sigma/mean | 10,000 draws a corner, mismatch fitted over 30 samples | 0.516 | 0.516 | 0.533 | % | model | records (trim) |
+| residual OTA offset after calibration, magnitude | nominal and 30 samples a corner (limit 1 mV) | 0.003 | 0.581 | 0.867 | mV | extracted | CI |
+| OTA offset before calibration | nominal | -0.78 | -0.53 | -0.05 | mV | extracted | CI |
+| OTA offset before calibration | 30 samples a corner | -7.67 |  | +2.65 | mV | extracted | CI |
+| trim step, input-referred | nominal, at the corner's temperature | 0.72 | 0.82 | 0.97 | mV | model | records (trim) |
+| temperature coefficient, box, 0 to 70 C | code from 27 C held, production code 32 (limit 200, stretch 100) | 73.8 | 73.8 | 97.5 | ppm/C | extracted | CI |
+| temperature coefficient, silicon estimate | code from 27 C held, kit card's res_xhigh_po coefficients | 87.7 | 117.0 | 152.2 | ppm/C | model | records (trim) |
+| line sensitivity, 1.6 to 1.98 V | mid-scale code (limit 3) | 0.003 | 0.003 | 0.025 | %/V | extracted | CI |
+| VREF within 1 % and done, from the supply source at 1.6 V | 10 us ramp, nominal (limit 250) | 192.6 | 199.1 | 207.4 | us | extracted | CI |
+| VREF within 1 % and done, from the supply source at 1.6 V | 10 us ramp, 30 samples a corner | 192.0 |  | 210.1 | us | extracted | CI |
+| supply current after done, clock stopped | nominal and 30 samples a corner (limit 4 at tt; the project's budget 1.8 at tt) | 1.51 | 1.76 | 2.28 | uA | extracted | CI |
+| VREF's peak before done, against its final value | power-up, nominal and 30 samples a corner (limit 110) | 3.7 | 6.2 | 9.1 | % | extracted | CI |
+| supply rejection, source through 1 kohm to VREF | 1 kHz, closed loop, mid-scale code (limit 40) | 58.8 | 64.7 | 73.8 | dB | extracted | CI |
+| supply rejection, least over 1 Hz to 10 MHz | at 28 kHz, 355 kHz and 282 kHz at ss_cold, tt, ff_hot (limit 20) | 30.0 | 33.6 | 33.6 | dB | extracted | CI |
+| VREF without a clock, against its calibrated nominal | clock held low from power-up or stopped high in the search, cal_en 0 and 1 (limit 2) | 0.000 | 0.000 | 0.46 | % | extracted | CI |
+| VREF's peak without a clock, against its final value | same (limit 110) | 100.0 | 100.0 | 100.0 | % | extracted | CI |
+| missing-clock trip after rdy | clock held low from power-up | 53.0 | 70.6 | 88.0 | us | extracted | CI |
+| loop phase margin | VREF loaded (limit 45) | 57.3 | 62.3 | 67.4 | deg | extracted | CI |
+| loop gain margin | | 21.7 | 22.6 | 24.5 | dB | extracted | CI |
+| loop gain at DC | | 76.3 | 79.4 | 79.4 | dB | extracted | CI |
+| output noise density | 1 kHz (stretch 1) | 1.32 | 1.32 | 1.35 | uV/rtHz | extracted | CI |
+| model VREF against the transistors, worst | 0 to 70 C, mid-scale code, nominal (limit 1.5) | 0.061 | 0.086 | 0.086 | mV | model and extracted | CI |
 | start-up | 10 us and 1 ms ramps, 10 samples a corner | 1 | 1 | 1 | | extracted | CI |
 
 The calibration logic is judged on its own.
@@ -146,8 +146,8 @@ lacks headroom, or the core is not up, it reports a bad supply, so that a slow s
 the search until the loop can regulate (3 ms ramps calibrate at every corner, section 7.4). A supply dip
 that re-arms the start-up resets the logic, and the macro calibrates again. In the earlier draws, 3 of the 30
 ss_cold samples re-armed the start-up once during the power-up itself, after the loop's first
-overshoot, and the logic started again; in the CI run one ss_cold sample settled in 257.5 us
-(section 10).
+overshoot, and the logic started again; in the CI run of 4ff76a6, before the production trim, one
+ss_cold sample settled in 257.5 us, and in the CI run every sample settles within 210.1 us.
 
 VREF never waits for the clock. A missing-clock detector, two ramps of a copy of the core current
 that the clock's two levels reset, runs from rdy until done. When no clock edge has come for
@@ -177,20 +177,21 @@ ppm/C per 1 % (section 7.5).
 | range, code 0 against code 32 | nominal, three corners (limit -2.5) | -3.19 | -2.83 | -2.60 | % | extracted | trim |
 | range, code 63 against code 32 | same (limit 2.5) | 2.50 | 2.73 | 3.08 | % | extracted | trim |
 | step, one code | same (limit 0.1) | 0.0805 | 0.0878 | 0.0999 | % | extracted | trim |
-| VREF after the production trim, against 0.600 V | nominal and 30 samples a corner (limit 0.1) | CIFIG_TRIMMIN | CIFIG_TRIMTYP | CIFIG_TRIMMAX | % | extracted | CI |
-| code programmed | same | CIFIG_CODEMIN | 32 | CIFIG_CODEMAX | | extracted | CI |
-| VREF after the production trim, sigma/mean | 10,000 draws a corner | 0.024 | 0.026 | 0.029 | % | model | records |
+| VREF after the production trim, against 0.600 V | nominal and 30 samples a corner (limit 0.1) | 0.001 | 0.001 | 0.054 | % | extracted | CI |
+| code programmed | same | 15 | 32 | 42 | | extracted | CI |
+| VREF after the production trim, sigma/mean | 10,000 draws a corner | 0.024 | 0.026 | 0.029 | % | model | records (trim) |
 | TC at codes 0, 16, 48, 63 | nominal, code from 27 C held | 71.1 | | 154.7 | ppm/C | extracted | trim records |
 
 ![VREF against the production code](plots/trim.png)
 
 ## 6. Typical curves
 
-The supply rejection curve comes from the psrr plot run of this design (section 9). The other
-curves come from the plots run of the earlier design of commit 2aed585 and were not redrawn:
-since then the OTA's second stage, the Miller replica, the start-up's current units and the
-logic's drivers have changed, so their figures differ from section 4 by the amounts given
-there. The drawn blocks are extracted, nominal unless the plot says otherwise. The model's curve
+The production trim's curve (section 5) comes from the trim run of this design. The supply
+rejection curve comes from the psrr plot run of commit ee8b0c8 and the other curves from the
+plots run of the earlier design of commit 2aed585; they were not redrawn for the trimmed design:
+since then the OTA's second stage, the Miller replica, the start-up's current units, the logic's
+drivers and, with the trim, R1, R3 and R4 have changed, so their figures differ from section 4 by
+the amounts given there. The drawn blocks are extracted, nominal unless the plot says otherwise. The model's curve
 comes from the nominal model benches of the records run, at mid-scale code, with the silicon
 estimate dashed.
 
@@ -211,8 +212,13 @@ estimate dashed.
 ## 7. Records
 
 Runs too long for CI are make targets. Their results are given here, failures too. The model's
-records of sections 7.1 to 7.3 were made on the earlier design of commit 2aed585 and were not
-repeated on this one. Section 7.4 is of this design.
+records of sections 7.1 to 7.3 were made on the earlier design of commit 2aed585; those of the
+trimmed design are in section 7.5 and in the table of section 4 (records (trim)). Section 7.4 is
+of the design before the trim (commit 786b0bb); its commands were repeated on the trimmed design
+(commit f4aaa18, `make -j5 cal-3ms cal-400k cal-1ms`, 2026-12-23): 1 ms ramps codes 33, 33 and 33
+with 0.214, 0.182 and 0.008 mV at tt, ss_cold and ff_hot, 3 ms ramps the same codes with 0.214,
+0.182 and 0.008 mV, 400 kHz at ss_cold code 33 with 0.182 mV and settle 250.6 us; the production
+trim in each run left VREF within 0.040 % of 0.600 V.
 
 ### 7.1 Calibration yield and spread
 
@@ -364,11 +370,11 @@ the block). The rest of the macro is not drawn.
 | block | contents | area | row on the block | figure |
 |---|---|---|---|---|
 | vref_pair | P1 2 units at the centre, P2 16 around, 24 dummies, wells at A and C | 6,487 um2 | sigma of dVSG at most 0.5 mV | 0.451 mV, met |
-| vref_res | R1's bulk, R3a, R3b, R4 as 9, 58, 58 and 20 units of 1.41 x 67.7 um interleaved (pattern generated, centroids checked), dummies | CIFIG_RESAREA um2 | sigma/mean of the network's VREF at most 0.1 % | CIFIG_RESMATCH, unmet |
-| ptrim_res | R1's tapped section, 63 segments of 0.88 to 1.075 um and the offset piece of 9.15 um, one row with dummies, each tap a pin | CIFIG_PTAREA um2 | a segment's share of the section within 0.2 % of its design share | CIFIG_PTSHARE, met |
+| vref_res | R1's bulk, R3a, R3b, R4 as 9, 58, 58 and 20 units of 1.41 x 67.7 um interleaved (pattern generated, centroids checked), dummies | 23,706 um2 | sigma/mean of the network's VREF at most 0.1 % | 0.170 %, unmet (0.130 % over 300 samples) |
+| ptrim_res | R1's tapped section, 63 segments of 0.88 to 1.075 um and the offset piece of 9.15 um, one row with dummies, each tap a pin | 1,285 um2 | a segment's share of the section within 0.2 % of its design share | 0.017 %, met |
 | ota_inpair | cross-coupled quad with dummies | 906 um2 | sigma of the pair's offset at most 0.8 mV | 0.754 mV, met |
 
-Together they take CIFIG_TOTAREA um2 against the architecture's budget of 0.03 mm2. The trim's tap
+Together they take 32,383 um2 against the architecture's budget of 0.03 mm2. The trim's tap
 tree (ptrim_tap) is not drawn yet.
 
 ![vref_pair](plots/vref_pair_layout.png) ![vref_res](plots/vref_res_layout.png) ![ota_inpair](plots/ota_inpair_layout.png) ![ptrim_res](plots/ptrim_res_layout.png)
@@ -379,13 +385,13 @@ Every figure above names one of these runs.
 
 | run | what was run | date |
 |---|---|---|
-| CI | `bash .ci/run` on a clean clone of commit 4ff76a6, which runs `signoff run` on every configuration in `signoff/`: every row of drovane passed (27 of 27), faults 4 of 4 caught; 950 s of wall time and 60 CPU-minutes, four simulations at once on an 8-core machine | 2026-12-23 |
+| CI | `bash .ci/run` on a clean clone of commit f4aaa18, which runs `signoff run` on every configuration in `signoff/`: every row of drovane passed (33 of 33), faults 5 of 5 caught, SIGNOFF PASS for ptrim_res, vref_pair and ota_inpair, SIGNOFF OPEN for vref_res; 1231 s of wall time and 73 CPU-minutes, four simulations at once on an 8-core machine | 2026-12-23 |
 | records | `make records` on the design of commit 2aed585: the model bench at the three corners, nominal and over 100 samples each, and `model/records.py report` | 2026-12-22 |
 | plots | `make plots` on the design of commit 2aed585: the benches tc, cal, noise and loop through `signoff sim`, and the plots of this datasheet | 2026-12-22 |
 | psrr plot | the psrr bench at the three corners through `signoff sim` on commit ee8b0c8, whose supply rejection is that of the CI run, and `scripts/plot_psrr.py` | 2026-12-23 |
-| trim | the trim bench at the three corners through `signoff sim` by `scripts/plot_trim.py` (the trim plot), on the design of commit CIFIG_COMMIT | 2026-12-23 |
-| trim records | `make trim-records` on the design of commit CIFIG_COMMIT: cal over 10 samples a corner (seed 21), tc at codes 0, 16, 48 and 63, startup at codes 0 and 63 | 2026-12-23 |
-| records (trim) | `make records RECORD_SAMPLES=30 RECORD_JOBS=6` on the design of commit CIFIG_COMMIT: the model bench at the three corners, nominal and over 30 samples each, and `model/records.py report` (section 7.5) | 2026-12-23 |
+| trim | the trim bench at the three corners through `signoff sim` by `scripts/plot_trim.py` (the trim plot), on the design of commit 303243d | 2026-12-23 |
+| trim records | `make trim-records` on the design of commit 303243d: cal over 10 samples a corner (seed 21), tc at codes 0, 16, 48 and 63, startup at codes 0 and 63 | 2026-12-23 |
+| records (trim) | `make records RECORD_SAMPLES=30 RECORD_JOBS=6` on the design of commit 303243d: the model bench at the three corners, nominal and over 30 samples each, and `model/records.py report` (section 7.5) | 2026-12-23 |
 | cal-1ms, cal-3ms, cal-400k | the commands of `make cal-1ms`, `make -j3 cal-3ms` and `make cal-400k` through `signoff sim` on the circuit of commit 786b0bb (run as `make -j5 cal-3ms cal-400k cal-1ms`) | 2026-12-23 |
 
 ## 10. Rows not met
@@ -394,12 +400,11 @@ These rows are listed on the pending list, which CI prints.
 
 | row | limit | best figure | reason |
 |---|---|---|---|
-| output noise at 1 kHz, stretch | 1 uV/rtHz | CIFIG_NOISEROW | three recorded attempts (note "Output noise misses the 1 uV/rtHz stretch row"): about three quarters is thermal noise of the OTA's pair and load and of MP2 and MP3; the best attempt, 1.05 to 1.08 uV/rtHz, draws 1.808 uA against the 1.8 uA budget |
-| resistor network matching, the architecture's allotment | 0.1 % | CIFIG_RESMATCH | out of reach within the area budget after three attempts (note "Core resistor mismatch misses its 0.1 % allotment") |
+| output noise at 1 kHz, stretch | 1 uV/rtHz | 1.32 uV/rtHz at tt (1.35 at ff_hot) | three recorded attempts (note "Output noise misses the 1 uV/rtHz stretch row"): about three quarters is thermal noise of the OTA's pair and load and of MP2 and MP3; the best attempt, 1.05 to 1.08 uV/rtHz, draws 1.808 uA against the 1.8 uA budget |
+| resistor network matching, the architecture's allotment | 0.1 % | 0.170 % over the 30 samples (0.130 % over 300) | out of reach within the area budget after three attempts (note "Core resistor mismatch misses its 0.1 % allotment") |
 | TC of every trimmed part, the architecture's aim | 200 ppm/C | 2 of 10,000 model draws at ss_cold over, worst 211.7 ppm/C (section 7.5) | a trim moves TC by some 20 ppm/C per 1 %; the untrimmed spread sends some parts to codes where the slow corner's TC is highest |
 | tap tree drawn | a layout, DRC, LVS | not drawn | the tree is simulated from its schematic in the trim bench; its layout comes with the whole macro's |
 | start-up from a charged state | | the tc bench's copy once stayed dead at code 0, 20 C, tt, in a run whose code pins the bench drove wrongly | not seen again with the pins mended; what held vg up is not known (note "The core stayed dead in the tc bench's copy at code 0, 20 C") |
-| settle over mismatch | 250 us in every sample | 257.5 us in ss_cold sample 7 (1 of 30 ss_cold samples over; every nominal run and every tt and ff_hot sample met) | in the earlier draws the start-up re-armed once during the power-up in such samples (section 5; note "The start-up re-armed during power-up in three ss_cold samples"); this sample's waveform was not read; the row is judged at the nominal runs, which meet it |
 
 The logic takes 166 standard cells after routing (131 after synthesis) against the
 architecture's 150; this has no row of its own.
