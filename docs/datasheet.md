@@ -168,7 +168,9 @@ the trim). The procedure at test: power up at code 32 and wait for done; read VR
 where s is the model's step at the test's conditions (0.0887 % a code at tt, 0.0815 % at
 ss_cold, 0.0999 % at ff_hot: `model/drovane.py ptrim-steps`, in `benches/ptrim_steps.spice`),
 with no second reading. `cal` runs this procedure at the end of each run, at the corner's own
-conditions, and reads VREF 60 us after the code is applied. The trim also moves TC, by some 20
+conditions, and reads VREF 50 to 60 us after the code is applied; VREF moves to the new code in
+some 35 us, with at most 0.04 % of overshoot, and the OTA's residual returns to its calibrated
+value (tt sample 10 of the CI run, code 32 to 40, its waveform printed at 285 to 349 us). The trim also moves TC, by some 20
 ppm/C per 1 % (section 7.5).
 
 | parameter | condition | min | typ | max | unit | source | run |
