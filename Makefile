@@ -31,6 +31,8 @@ build/gds/%.gds: layout/%.tcl
 	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl \
 	  < /dev/null > $*.log 2>&1 || { cat $*.log; exit 1; }
 	@test -f $@ || { cat build/gds/$*.log; echo "layout/$*.tcl wrote no $@"; exit 1; }
+# the section's script reads its devices and lengths from the generated netlist
+build/gds/ptrim_res.gds: cells/ptrim_res.spice
 
 # The resistor array's extraction with each string merged into one device, for the benches: the
 # drawn units simulate some 50 times slower than their schematic

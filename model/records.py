@@ -198,13 +198,6 @@ def tc_record(core, draws):
             "over_100_pct": float(np.mean(tc > 100)) * 100}
 
 
-def ptrim_step(core, temp_c):
-    """The model's mean step of the production trim at temp_c, as cal's tester takes it."""
-    lo = core.vref(temp_c, ptrim=0)
-    hi = core.vref(temp_c, ptrim=dm.PTRIM_CODES - 1)
-    return (hi / lo) ** (1.0 / (dm.PTRIM_CODES - 1)) - 1.0
-
-
 def trim_record(core, draws, temp_c):
     """The production procedure on each draw at temp_c: calibrate, read VREF at code 32, program
     the code nearest 0.600 V by the model's step, read VREF again; then TC over 0 to 70 C and
@@ -212,9 +205,8 @@ def trim_record(core, draws, temp_c):
     parts = parts_of(draws)
     code, residual = calibrate(core, draws, parts, temp_c)
     v32 = core.solve(temp_c, residual, parts)["vref"]
-    step = ptrim_step(core, temp_c)
-    pcode = np.clip(np.floor(np.log(0.600 / v32) / np.log(1 + step) + 0.5).astype(int) + 32,
-                    0, dm.PTRIM_CODES - 1)
+    step = core.ptrim_step(temp_c)
+    pcode = core.trim_code(v32, temp_c)
     vtrim = core.solve(temp_c, residual, parts, ptrim=pcode)["vref"]
     err = (vtrim / 0.600 - 1) * 100
     rows = np.arange(len(code))

@@ -76,9 +76,10 @@ def write_res(path, lengths):
         f.write(HEADER.format(name="ptrim_res", title="Tapped section of R1, production trim"))
         f.write(f"""* 63 res_xhigh_po segments, w = {W} um, from B (t63) down to t0, and the offset piece from t0 to
 * r1t, where R1's bulk in the resistor array begins. The segments take equal steps of conductance
-* in R(tap to C): {r_of(lengths[0]) / 1e3:.2f} kohm next to t0, rising to {r_of(lengths[-1]) / 1e3:.2f} kohm next to B,
-* {sum(r_of(x) for x in lengths) / 1e3:.1f} kohm in all, so that the codes move VREF in nearly equal steps. Each segment is a separate instance with its
-* own mismatch draw (3 % of a segment, 0.4 % of the section).
+* in R(tap to C): {r_of(lengths[0]) / 1e3:.2f} kohm next to t0, rising to {r_of(lengths[-1]) / 1e3:.2f} kohm next to
+* B, {sum(r_of(x) for x in lengths) / 1e3:.1f} kohm in all, so that the codes move VREF in nearly equal steps. Each
+* segment is a separate instance with its own mismatch draw (3 % of a segment, 0.4 % of the
+* section).
 .subckt ptrim_res r1t {taps} vss
 * offset piece, {R_OFF / 1e3:.1f} kohm: VREF at code 32 is 0.600 V at tt
 XRoff r1t t0 vss sky130_fd_pr__res_xhigh_po w={W} l={OFFSET_L}

@@ -66,8 +66,11 @@ class Equations(unittest.TestCase):
             self.assertAlmostEqual(op["vb"] - op["va"], op["i2"] * r_hi, delta=1e-9)
         curve = [core.vref(27.0, 0.0, ptrim=c) for c in range(dm.PTRIM_CODES)]
         self.assertTrue(all(b > a for a, b in zip(curve, curve[1:])))
-        # a part that reads VREF(45) / VREF(32) low of 0.600 V at code 32 is given code 45
-        self.assertEqual(core.trim_code(0.600 * curve[32] / curve[45], 27.0), 45)
+        # equal steps of conductance give near-equal steps: a part that reads VREF(45) / VREF(32)
+        # low of 0.600 V at code 32 is given code 45 by the mean step, and the ends clip
+        self.assertEqual(int(core.trim_code(0.600 * curve[32] / curve[45], 27.0)), 45)
+        self.assertEqual(int(core.trim_code(0.5, 27.0)), 63)
+        self.assertEqual(int(core.trim_code(0.7, 27.0)), 0)
 
     def test_trim_table_read(self):
         sec, share = dm.load_ptrim()
