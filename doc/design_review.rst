@@ -23,9 +23,10 @@ Runs named in the table:
 - *CI run of 303243d*: the same on commit 303243d, 2026-12-23, with the production trim:
   SIGNOFF PASS for drovane, 33 of 33 rows and the five faults; 1273 s and 76 CPU-minutes; its
   clock_low and clock_stop compared VREF with the calibrated nominal of the design before the trim.
-- *CI run*: the same on commit f4aaa18, 2026-12-23, the final design (the production trim, P2 and
+- *CI run*: the same on commit a70884d, 2026-12-23, the final design (the production trim, P2 and
   P3): SIGNOFF PASS for drovane (33 of 33 rows, five faults caught), ptrim_res, vref_pair and
-  ota_inpair; 1231 s and 73 CPU-minutes. Its figures are the figures in the README.
+  ota_inpair; 1292 s and 77 CPU-minutes; the CI run of f4aaa18 printed the same figures. Its
+  figures are the figures in the README.
 - *CI run of 9822e00*: the same on commit 9822e00, 2026-12-23, with a supply detector that was
   then taken out again: SIGNOFF FAIL on one ff_hot sample of the residual row (1.056 mV).
 - *Design runs*: ``signoff sim signoff/drovane.toml BENCH --corner CORNER`` of the commit named,
@@ -213,7 +214,7 @@ or a figure moves with the corner, *low* otherwise.
      - high
      - The section (cell ptrim_res, drawn) and the tree (cell ptrim_tap) run whole only in the trim bench; the macro benches include the trim's reduced view (the section as one kit resistor of its resistance, the tap as V(t0) + V(B, t0) F(code) from the segments' lengths), which reads the static code from the pins, so that cal's tester can program a code within the run. The trim bench measures the reduced view's tap against the whole tree's output at every code and corner (row trim_view, at most 20 uV).
      - ``trim`` at every corner (rows trim_monotonic, trim_range_low, trim_range_high, trim_step, trim_view); CI's CPU time printed by ``.ci/run``.
-     - trim_view 0.81, 3.40 and 0.29 uV at tt, ss_cold and ff_hot; ``cal`` at tt 25 s of CPU alone, as before the trim (design runs of the trim's first cut, 2026-12-23); CI: 1231 s and 73 CPU-minutes on an 8-core machine, four simulations at once (CI run).
+     - trim_view 0.81, 3.40 and 0.29 uV at tt, ss_cold and ff_hot; ``cal`` at tt 25 s of CPU alone, as before the trim (design runs of the trim's first cut, 2026-12-23); CI: 1292 s and 77 CPU-minutes on an 8-core machine, four simulations at once (CI run).
    * - P3
      - The tap moves the operating point and the residual's node: with code 32 at tt VREF was 0.95 % high, B sits mV above the tap, and a residual read as V(B) - V(A) is wrong by that much; a trim moves TC by some 20 ppm/C per 1 %.
      - high

@@ -86,12 +86,13 @@ configuration (`signoff/ptrim_res.toml`), and the tree is not drawn yet (pending
 
 ## Results
 
-Run: `bash .ci/run` on a clean clone of commit f4aaa18 with an empty HOME (2026-12-23, the *CI
+Run: `bash .ci/run` on a clean clone of commit a70884d with an empty HOME (2026-12-23, the *CI
 run*): every row of signoff/drovane.toml passed (33 of 33, with the production trim's six) and
 the planted faults were caught (5 of 5, and the LVS fault of ota_inpair); SIGNOFF PASS for
-drovane, vref_pair, ota_inpair and ptrim_res, SIGNOFF OPEN for vref_res; 1231 s of wall time and
-73 CPU-minutes, on an 8-core machine with four simulations at once (for some two minutes a
-`signoff sim` of `cal` with two samples ran beside it). The CI run of 303243d, the
+drovane, vref_pair, ota_inpair and ptrim_res, SIGNOFF OPEN for vref_res; 1292 s of wall time and
+77 CPU-minutes, on an 8-core machine with four simulations at once. The CI run of f4aaa18 (the
+same circuit and benches before the model's production procedure was made one function) printed
+the same figures, in 1231 s and 73 CPU-minutes. The CI run of 303243d, the
 same but for the nominal VREF that clock_low and clock_stop compare with (the design before the
 trim's), gave the same figures but for those two benches' VREF error. The CI run of 4ff76a6, the
 design before the trim, passed in 950 s and 60 CPU-minutes, and the CI run of e5d6306 in 1906 s
@@ -233,7 +234,7 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on
 CI (`.ci/run`) installs what it uses and runs `make check`, and prints its wall time and its CPU
 time (user plus system of every process it ran). `make check` runs at most four simulations at
 once (`SIGNOFF_JOBS`, the machine's cores if fewer). In the CI run above, on an 8-core machine:
-1231 s of wall time and 4,389 s of CPU (73 CPU-minutes), against an aim of 150 CPU-minutes
+1292 s of wall time and 4,625 s of CPU (77 CPU-minutes), against an aim of 150 CPU-minutes
 so that the check fits 120 minutes on a 2-core machine: met. The production trim adds its trim
 bench (the whole section and tree, 64 operating points a corner), its planted slip on the same
 bench, and 60 us to each `cal` run; the macro benches run its reduced view, and a nominal `cal`

@@ -387,7 +387,7 @@ Every figure above names one of these runs.
 
 | run | what was run | date |
 |---|---|---|
-| CI | `bash .ci/run` on a clean clone of commit f4aaa18, which runs `signoff run` on every configuration in `signoff/`: every row of drovane passed (33 of 33), faults 5 of 5 caught, SIGNOFF PASS for ptrim_res, vref_pair and ota_inpair, SIGNOFF OPEN for vref_res; 1231 s of wall time and 73 CPU-minutes, four simulations at once on an 8-core machine | 2026-12-23 |
+| CI | `bash .ci/run` on a clean clone of commit a70884d, which runs `signoff run` on every configuration in `signoff/`: every row of drovane passed (33 of 33), faults 5 of 5 caught, SIGNOFF PASS for ptrim_res, vref_pair and ota_inpair, SIGNOFF OPEN for vref_res; 1292 s of wall time and 77 CPU-minutes, four simulations at once on an 8-core machine (the CI run of f4aaa18 printed the same figures) | 2026-12-23 |
 | records | `make records` on the design of commit 2aed585: the model bench at the three corners, nominal and over 100 samples each, and `model/records.py report` | 2026-12-22 |
 | plots | `make plots` on the design of commit 2aed585: the benches tc, cal, noise and loop through `signoff sim`, and the plots of this datasheet | 2026-12-22 |
 | psrr plot | the psrr bench at the three corners through `signoff sim` on commit ee8b0c8, whose supply rejection is that of the CI run, and `scripts/plot_psrr.py` | 2026-12-23 |
