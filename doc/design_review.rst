@@ -221,3 +221,9 @@ or a figure moves with the corner, *low* otherwise.
      - The residual is read at the OTA's in+ (tp) in ``cal`` and ``brownout``; the offset piece centres code 32 on 0.600 V at tt (``cal`` 0.60001 V); the segments take equal steps of conductance (equal segments would give steps 22 % apart from end to end), sized so that the span at ss_cold and the step at ff_hot both hold, since the PTAT share of VREF, and with it every step, grows 23 % from ss_cold to ff_hot; R3 of 58 units puts TC at code 32 under 100 ppm/C at every corner.
      - ``trim`` at every corner; ``cal``'s residual and the production row trim_accuracy over the 30 samples a corner; ``tc`` at code 32 (rows tc and tc_stretch) and ``make trim-records`` (TC at codes 0, 16, 48 and 63, start-up at codes 0 and 63).
      - Range -2.83 / +2.73, -2.60 / +2.50 and -3.19 / +3.08 %, steps 0.0878 to 0.0888, 0.0805 to 0.0816 and 0.0990 to 0.0999 % at tt, ss_cold and ff_hot, monotonic (design runs; the span at ss_cold and the step at ff_hot meet their limits by 0.2 % and 0.06 % of the limit); B 6.2 mV above the tap at tt; TC at code 32 73.8, 97.5, 82.4 ppm/C; at codes 0 to 63 at most 154.7 ppm/C (ss_cold, code 0) and 143.7 (ff_hot, code 63), under 200 (design runs of ``make trim-records``' tc command, 2026-12-23); CI: the same range, step and monotonicity at every corner; residual at tp at most 0.662, 0.489 and 0.867 mV; VREF after the trim within 0.042, 0.039 and 0.054 % of 0.600 V over the nominal run and 30 samples a corner, codes 15 to 42; TC 73.8, 97.5 and 82.4 ppm/C (CI run).
+   * - D1
+     - README and datasheet stated clock-less VREF, phase margin, line sensitivity and supply rejection beyond their conditions.
+     - low
+     - Conditions stated: nominal runs and offset span; trim's reduced view (ideal tap).
+     - None; documents only.
+     - Words only; no circuit or figure changed.

@@ -66,9 +66,10 @@ when the OTA output rose. A final REFRESH closes the loop on the result, done ri
 the comparator stop, and VREF, held at vss until then, rises once.
 
 Without clock edges the clock detector trips some 50 to 100 us after rdy, or after the last edge,
-and the logic goes to done at once, without a clock: code 32, loop closed, VREF released. The
-macro then stays at code 32 until the next power-up or re-arm. The OTA's offset at code 32 is
-under 1 mV at every corner, so VREF lies within 0.33 % of its calibrated value there.
+and the logic goes to done at once, without a clock: code 32, loop closed, VREF released. The macro
+then stays at code 32 until the next power-up or re-arm. In the nominal runs VREF then lies within
+0.46 % of its calibrated value (ff_hot). In a part it moves by about 2.6 times the OTA's offset at
+code 32, which spans -7.67 to +2.65 mV over the sign-off samples.
 
 ## Production trim
 
@@ -113,13 +114,13 @@ log.
 | supply current after done, clock stopped (at most 4 uA at tt; the project's budget at most 1.8 uA at tt) | 1.762 uA | 1.535 uA | 2.227 uA | yes |
 | VREF's peak before done (project's row, at most 110 %, every sample) | 6.3 % | 3.8 % | 9.1 % | yes |
 | brown-out to 0.8 V: recalibrates, residual, peak from the dip (project's rows); VREF from done's fall to the second done (printed: the dip's decay at done's fall, then under 6.2 % at tt, waveform read) | 1, 0.580 mV, 100.00 %; 38.9 % | 1, 0.182 mV, 99.98 %; 22.1 % | 1, 0.008 mV, 100.00 %; 52.6 % | yes |
-| supply rejection at 1 kHz, closed loop, mid-scale (project's row, at least 40 dB) | 64.7 dB | 58.8 dB | 73.8 dB | yes |
-| least supply rejection, 1 Hz to 10 MHz (project's row, at least 20 dB), and its frequency | 33.6 dB, 355 kHz | 30.0 dB, 28 kHz | 33.5 dB, 282 kHz | yes |
+| supply rejection at 1 kHz, closed loop, mid-scale (project's row, at least 40 dB); trim's reduced view (ideal tap); the tap tree lowers the macro's rejection | 64.7 dB | 58.8 dB | 73.8 dB | yes |
+| least supply rejection, 1 Hz to 10 MHz (project's row, at least 20 dB), and its frequency; trim's reduced view (ideal tap); the tap tree lowers the macro's rejection | 33.6 dB, 355 kHz | 30.0 dB, 28 kHz | 33.5 dB, 282 kHz | yes |
 | clock held low from power-up, cal_en 0 and 1: VREF against its calibrated nominal (project's row, at most 2 %); peak (at most 110 %); detector trip after rdy (printed) | 0.000 %; 100.0 %; 70.7 us | 0.33 %; 100.0 %; 88.0 us | 0.46 %; 100.0 %; 53.5 us | yes |
 | clock stopped high in the search: VREF against its calibrated nominal (at most 2 %); peak (at most 110 %) | 0.000 %; 100.0 % | 0.33 %; 100.0 % | 0.46 %; 100.0 % | yes |
 | TC, box 0 to 70 C, code from 27 C held (at most 200; stretch 100 ppm/C) | 73.8 | 97.5 | 82.4 | yes, stretch too |
-| line sensitivity 1.6 to 1.98 V, mid-scale code (at most 3 %/V) | 0.003 %/V | 0.008 %/V | 0.025 %/V | yes |
-| loop phase margin (at least 45 deg) | 62.3 deg | 67.4 deg | 57.3 deg | yes |
+| line sensitivity 1.6 to 1.98 V, mid-scale code (at most 3 %/V); trim's reduced view (ideal tap); the tap tree lowers the macro's rejection | 0.003 %/V | 0.008 %/V | 0.025 %/V | yes |
+| loop phase margin (at least 45 deg); trim's reduced view (ideal tap); the tap tree lowers it | 62.3 deg | 67.4 deg | 57.3 deg | yes |
 | loop gain margin, DC gain (positive: negative feedback) | 22.6 dB, 79.4 dB | 21.7 dB, 78.7 dB | 24.5 dB, 76.3 dB | - |
 | start-up, 10 us and 1 ms ramps, 10 samples each (1 every sample) | 1 | 1 | 1 | yes |
 | production trim, whole section and tree: VREF at code 0 and 63 against code 32 (project's rows, at most -2.5 % and at least +2.5 %); largest step (at most 0.1 %); monotonic | -2.83, +2.73 %; 0.0888 %; 1 | -2.60, +2.50 %; 0.0816 %; 1 | -3.19, +3.08 %; 0.0999 %; 1 | yes |

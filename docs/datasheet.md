@@ -98,17 +98,17 @@ named in section 9.
 | trim step, input-referred | nominal, at the corner's temperature | 0.72 | 0.82 | 0.97 | mV | model | records (trim) |
 | temperature coefficient, box, 0 to 70 C | code from 27 C held, production code 32 (limit 200, stretch 100) | 73.8 | 73.8 | 97.5 | ppm/C | extracted | CI |
 | temperature coefficient, silicon estimate | code from 27 C held, kit card's res_xhigh_po coefficients | 87.7 | 117.0 | 152.2 | ppm/C | model | records (trim) |
-| line sensitivity, 1.6 to 1.98 V | mid-scale code (limit 3) | 0.003 | 0.003 | 0.025 | %/V | extracted | CI |
+| line sensitivity, 1.6 to 1.98 V | mid-scale code (limit 3); trim's reduced view (ideal tap); the tap tree lowers the macro's rejection | 0.003 | 0.003 | 0.025 | %/V | extracted | CI |
 | VREF within 1 % and done, from the supply source at 1.6 V | 10 us ramp, nominal (limit 250) | 192.6 | 199.1 | 207.4 | us | extracted | CI |
 | VREF within 1 % and done, from the supply source at 1.6 V | 10 us ramp, 30 samples a corner | 192.0 |  | 210.1 | us | extracted | CI |
 | supply current after done, clock stopped | nominal and 30 samples a corner (limit 4 at tt; the project's budget 1.8 at tt) | 1.51 | 1.76 | 2.28 | uA | extracted | CI |
 | VREF's peak before done, against its final value | power-up, nominal and 30 samples a corner (limit 110) | 3.7 | 6.2 | 9.1 | % | extracted | CI |
-| supply rejection, source through 1 kohm to VREF | 1 kHz, closed loop, mid-scale code (limit 40) | 58.8 | 64.7 | 73.8 | dB | extracted | CI |
-| supply rejection, least over 1 Hz to 10 MHz | at 28 kHz, 355 kHz and 282 kHz at ss_cold, tt, ff_hot (limit 20) | 30.0 | 33.6 | 33.6 | dB | extracted | CI |
+| supply rejection, source through 1 kohm to VREF | 1 kHz, closed loop, mid-scale code (limit 40); trim's reduced view (ideal tap); the tap tree lowers the macro's rejection | 58.8 | 64.7 | 73.8 | dB | extracted | CI |
+| supply rejection, least over 1 Hz to 10 MHz | at 28 kHz, 355 kHz and 282 kHz at ss_cold, tt, ff_hot (limit 20); trim's reduced view (ideal tap); the tap tree lowers the macro's rejection | 30.0 | 33.6 | 33.6 | dB | extracted | CI |
 | VREF without a clock, against its calibrated nominal | clock held low from power-up or stopped high in the search, cal_en 0 and 1 (limit 2) | 0.000 | 0.000 | 0.46 | % | extracted | CI |
 | VREF's peak without a clock, against its final value | same (limit 110) | 100.0 | 100.0 | 100.0 | % | extracted | CI |
 | missing-clock trip after rdy | clock held low from power-up | 53.0 | 70.6 | 88.0 | us | extracted | CI |
-| loop phase margin | VREF loaded (limit 45) | 57.3 | 62.3 | 67.4 | deg | extracted | CI |
+| loop phase margin | VREF loaded (limit 45); trim's reduced view (ideal tap); the tap tree lowers it | 57.3 | 62.3 | 67.4 | deg | extracted | CI |
 | loop gain margin | | 21.7 | 22.6 | 24.5 | dB | extracted | CI |
 | loop gain at DC | | 76.3 | 79.4 | 79.4 | dB | extracted | CI |
 | output noise density | 1 kHz (stretch 1) | 1.32 | 1.32 | 1.35 | uV/rtHz | extracted | CI |
@@ -150,14 +150,15 @@ overshoot, and the logic started again; in the CI run of 4ff76a6, before the pro
 ss_cold sample settled in 257.5 us, and in the CI run every sample settles within 210.1 us.
 
 VREF never waits for the clock. A missing-clock detector, two ramps of a copy of the core current
-that the clock's two levels reset, runs from rdy until done. When no clock edge has come for
-some 50 to 100 us it trips, and the logic goes to DONE at once, without a clock: code 32, loop
-closed, comparator off, VREF released. This holds with the clock held low or high from power-up,
-with cal_en low or high, and when the clock stops within the search. VREF then lies within
-0.33 % of its calibrated value, since the OTA's offset at code 32 is under 1 mV at every corner.
-The macro stays in DONE until the next power-up or re-arm of the start-up, even if the clock
-returns, and the detector draws no current after done. A running clock of 400 to 500 kHz never
-trips it, and the slowest supply ramp that calibrates is given in section 7.4.
+that the clock's two levels reset, runs from rdy until done. When no clock edge has come for some 50
+to 100 us it trips, and the logic goes to DONE at once, without a clock: code 32, loop closed,
+comparator off, VREF released. This holds with the clock held low or high from power-up, with cal_en
+low or high, and when the clock stops within the search. In the nominal runs VREF then lies within
+0.46 % of its calibrated value (ff_hot). In a part it moves by about 2.6 times the OTA's offset at
+code 32, which spans -7.67 to +2.65 mV over the sign-off samples. The macro stays in DONE until the
+next power-up or re-arm of the start-up, even if the clock returns, and the detector draws no
+current after done. A running clock of 400 to 500 kHz never trips it, and the slowest supply ramp
+that calibrates is given in section 7.4.
 
 The production trim is static: the code on ptrim[5:0] holds from power-up, and the offset
 calibration runs on it as above (the search compares A with the half-step tap and does not see
@@ -188,14 +189,15 @@ ppm/C per 1 % (section 7.5).
 
 ## 6. Typical curves
 
-The production trim's curve (section 5) comes from the trim run of this design. The supply
-rejection curve comes from the psrr plot run of commit ee8b0c8 and the other curves from the
-plots run of the earlier design of commit 2aed585; they were not redrawn for the trimmed design:
-since then the OTA's second stage, the Miller replica, the start-up's current units, the logic's
-drivers and, with the trim, R1, R3 and R4 have changed, so their figures differ from section 4 by
-the amounts given there. The drawn blocks are extracted, nominal unless the plot says otherwise. The model's curve
-comes from the nominal model benches of the records run, at mid-scale code, with the silicon
-estimate dashed.
+The production trim's curve (section 5) comes from the trim run of this design. The supply rejection
+curve comes from the psrr plot run of commit ee8b0c8, before the trim, whose OTA sees no tap tree,
+as in the trim's reduced view (ideal tap); the tap tree lowers the macro's rejection. The other
+curves come from the plots run of the earlier design of commit 2aed585; they were not redrawn for
+the trimmed design: since then the OTA's second stage, the Miller replica, the start-up's current
+units, the logic's drivers and, with the trim, R1, R3 and R4 have changed, so their figures differ
+from section 4 by the amounts given there. The drawn blocks are extracted, nominal unless the plot
+says otherwise. The model's curve comes from the nominal model benches of the records run, at
+mid-scale code, with the silicon estimate dashed.
 
 ![VREF against temperature](plots/tc.png)
 
@@ -352,7 +354,7 @@ held, over 0 to 70 C. The model's section is that of `model/ptrim.json` (scripts
 Two parts in 10,000 at ss_cold exceed the 200 ppm/C that the architecture sets for every trimmed
 part (pending). VREF over temperature is the trimmed value plus the box: over 0 to 70 C a
 trimmed part lies within 1.44 % of 0.600 V at worst in the model; the line sensitivity over 1.6
-to 1.98 V adds at most 0.011 % (0.028 %/V at ff_hot, section 4). At transistor level (`make
+to 1.98 V adds to this (section 4 gives it for the trim's reduced view). At transistor level (`make
 trim-records`, nominal) TC at codes 0, 16, 48 and 63 is 126.2, 98.2, 78.7 and 100.4 ppm/C at
 tt, 154.7, 123.5, 73.9 and 82.0 at ss_cold, and 95.9, 71.1, 107.1 and 143.7 at ff_hot (73.8,
 97.5 and 82.4 at code 32): TC is least near code 48 at ss_cold and near code 16 at ff_hot, and R3
