@@ -68,8 +68,8 @@ the comparator stop, and VREF, held at vss until then, rises once.
 Without clock edges the clock detector trips some 50 to 100 us after rdy, or after the last edge,
 and the logic goes to done at once, without a clock: code 32, loop closed, VREF released. The macro
 then stays at code 32 until the next power-up or re-arm. In the nominal runs VREF then lies within
-0.46 % of its calibrated value (ff_hot). In a part it moves by about 2.6 times the OTA's offset at
-code 32, which spans -7.67 to +2.65 mV over the sign-off samples.
+0.46 % of its calibrated value (ff_hot, CI run). In a part it moves by about 2.6 times the OTA's
+offset at code 32, which spans -7.67 to +2.65 mV over the sign-off samples of the CI run.
 
 ## Production trim
 

@@ -150,15 +150,15 @@ overshoot, and the logic started again; in the CI run of 4ff76a6, before the pro
 ss_cold sample settled in 257.5 us, and in the CI run every sample settles within 210.1 us.
 
 VREF never waits for the clock. A missing-clock detector, two ramps of a copy of the core current
-that the clock's two levels reset, runs from rdy until done. When no clock edge has come for some 50
-to 100 us it trips, and the logic goes to DONE at once, without a clock: code 32, loop closed,
-comparator off, VREF released. This holds with the clock held low or high from power-up, with cal_en
-low or high, and when the clock stops within the search. In the nominal runs VREF then lies within
-0.46 % of its calibrated value (ff_hot). In a part it moves by about 2.6 times the OTA's offset at
-code 32, which spans -7.67 to +2.65 mV over the sign-off samples. The macro stays in DONE until the
-next power-up or re-arm of the start-up, even if the clock returns, and the detector draws no
-current after done. A running clock of 400 to 500 kHz never trips it, and the slowest supply ramp
-that calibrates is given in section 7.4.
+that the clock's two levels reset, runs from rdy until done. When no clock edge has come for some
+50 to 100 us it trips, and the logic goes to DONE at once, without a clock: code 32, loop closed,
+comparator off, VREF released. This holds with the clock held low or high from power-up, with
+cal_en low or high, and when the clock stops within the search. In the nominal runs VREF then lies
+within 0.46 % of its calibrated value (ff_hot, CI run). In a part it moves by about 2.6 times the
+OTA's offset at code 32, which spans -7.67 to +2.65 mV over the sign-off samples of the CI run. The
+macro stays in DONE until the next power-up or re-arm of the start-up, even if the clock returns,
+and the detector draws no current after done. A running clock of 400 to 500 kHz never trips it, and
+the slowest supply ramp that calibrates is given in section 7.4.
 
 The production trim is static: the code on ptrim[5:0] holds from power-up, and the offset
 calibration runs on it as above (the search compares A with the half-step tap and does not see
